@@ -1,0 +1,259 @@
+"""Decks and readings shared by the command benches (trim, noise)."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_UA = 20.0
+OUTPUTS = range(8)
+ARRAY = "xtop.xbias.xarray"
+CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    """A run that gave no trustworthy figure."""
+
+
+# ENVIRONMENT
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def expand(text):
+    """Put the project's and the kit's paths into a netlist."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is unset")
+    return text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", pdk_root)
+
+
+def netlist_files(folder):
+    """Copies of the bench fixture and the top level with their paths filled in."""
+    folder = Path(folder)
+    for name in ("spice/fq_logic.spice", "spice/fraquil.spice", "benches/fixture.spice"):
+        source = ROOT / name
+        text = expand(source.read_text())
+        text = text.replace(".include fq_logic.spice", f".include {folder / 'fq_logic.spice'}")
+        text = text.replace(f".include {ROOT}/spice/fraquil.spice", f".include {folder / 'fraquil.spice'}")
+        (folder / source.name).write_text(text)
+    return folder / "fixture.spice"
+
+
+# READING
+def read_figures(log):
+    """Every 'name = number' line of an ngspice log; a name printed twice keeps its last value."""
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return figures
+
+
+def need(figures, name):
+    if name not in figures:
+        raise BenchError(f"the run printed no {name}")
+    return figures[name]
+
+
+def worst_error_pct(currents_ua, target_ua=TARGET_UA):
+    """Largest |I - target| / target over the outputs, in percent."""
+    currents = list(currents_ua)
+    if not currents:
+        raise BenchError("no output currents")
+    return max(abs(current - target_ua) / target_ua * 100 for current in currents)
+
+
+def output_currents(figures, phase):
+    return [need(figures, f"i_{phase}_{k}") for k in OUTPUTS]
+
+
+def check_filter(figures, phase, supply):
+    """The filter nodes of a normal-mode window: vgf within 1 mV of vgm, both inside the rails."""
+    vgm = need(figures, f"vgm_{phase}")
+    vgf = need(figures, f"vgf_{phase}")
+    if abs(vgf - vgm) > 1e-3:
+        raise BenchError(f"{phase}: vgf is {(vgf - vgm) * 1e3:.3f} mV from vgm")
+    for name, level in (("vgm", vgm), ("vgf", vgf)):
+        if not 0 <= level <= supply:
+            raise BenchError(f"{phase}: {name} at {level} V, outside 0 to {supply} V")
+
+
+# RUNNING
+def run(folder, name, deck):
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {path}: " + "; ".join(errors[:3]))
+    return read_figures(log)
+
+
+def window_measures(phase, start_us, stop_us):
+    """Control lines that print the outputs and the filter nodes averaged over a window."""
+    lines = []
+    for k in OUTPUTS:
+        lines += [f"meas tran current avg i(vs{k}) from={start_us}u to={stop_us}u",
+                  f"let ua = -current*1e6",
+                  f'echo "i_{phase}_{k} = $&ua"']
+    for node in ("vgm", "vgf"):
+        lines += [f"meas tran level avg v({ARRAY}.{node}) from={start_us}u to={stop_us}u",
+                  f'echo "{node}_{phase} = $&level"']
+    return "\n".join(lines)
+
+
+# SEARCH DECK
+SEARCH_DONE_US = 95
+MID_CODE = 32
+
+
+def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None):
+    """The tester's trim sequence on the whole circuit in one transient.
+
+    Untrimmed window at the register's reset value (mid code), search at search_vdd,
+    the found code loaded into code_in with tmode low, then one window at each of
+    the further supplies, each after settle has been held high again for 10 us.
+    """
+    supply_points = [(0, 0), (1, search_vdd)]
+    windows = [("untrimmed", 20, 25), ("trimmed", 120, 125)]
+    settle_points = [(0, 1), (12, 1), (12.002, 0), (25, 0), (25.002, 1), (110, 1), (110.002, 0)]
+    time = 125
+    for index, supply in enumerate(supplies):
+        supply_points += [(time, supply_points[-1][1]), (time + 1, supply)]
+        settle_points += [(time + 1, 0), (time + 1.002, 1), (time + 11, 1), (time + 11.002, 0)]
+        windows.append((f"supply{index}", time + 20, time + 25))
+        time += 25
+    stop = stop_us or time
+
+    def pwl(points, scale=""):
+        return "pwl(" + " ".join(f"{t}u {v}{scale}" for t, v in points) + ")"
+
+    settle_pwl = "pwl(" + " ".join(f"{t}u {{{v}*vdd}}" for t, v in settle_points) + ")"
+    lines = [
+        f"* trim sequence, search at {search_vdd} V",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {fixture}",
+        "",
+        "* SUPPLIES",
+        f"Vsup vdd 0 {pwl(supply_points)}",
+        f"Vload vload 0 {pwl(supply_points)}",
+        "",
+        "* PIN DRIVERS",
+        "Ven en_src 0 pwl(0 0 2u 0 2.002u {vdd})",
+        f"Vsettle settle_src 0 {settle_pwl}",
+        "Vtmode tmode_src 0 pwl(0 0 25u 0 25.002u {vdd} 100u {vdd} 100.002u 0)",
+        "Vtrst trst_src 0 pwl(0 0 28u 0 28.002u {vdd})",
+        "Vtclk tclk_src 0 pulse(0 {vdd} 30u 2n 2n 5u 10u)",
+        "Vload_code load_src 0 pwl(0 0 100u 0 100.002u {vdd})",
+        "Ren en_src en 1k",
+        "Rsettle settle_src settle 1k",
+        "Rtmode tmode_src tmode 1k",
+        "Rtrst trst_src trst_n 1k",
+        "Rtclk tclk_src tclk 1k",
+        "Rload_code load_src load 1k",
+        "",
+        "* TESTER ON THE PAD",
+        "* The tester lets go of the pad before tmode falls.",
+        "Ipad pad 0 pwl(0 0 26u 0 27u 20u 97u 20u 98u 0)",
+        "Cpad pad 0 50p",
+        "Rpad pad 0 10Meg",
+        "",
+        "* CONFIGURATION REGISTER",
+        "* mid code until the found code is loaded",
+    ]
+    for bit in range(6):
+        reset_level = "vdd" if (MID_CODE >> bit) & 1 else "0"
+        lines.append(f"Xreg{bit} {reset_level} code_out{bit} load 0 0 vdd vdd code_in{bit} "
+                     "sky130_fd_sc_hd__mux2_1")
+    lines += [
+        "",
+        "Xtop vdd 0 en settle tmode tclk trst_n code_in0 code_in1 code_in2 code_in3 code_in4 code_in5",
+        "+ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done pad",
+        "+ out0 out1 out2 out3 out4 out5 out6 out7 fraquil",
+        f".include {expand('$ROOT/benches/channel_loads.spice')}",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran 50n {stop}u 0 100n",
+        f"meas tran done_level find v(done) at={SEARCH_DONE_US + 2}u",
+        'echo "done_level = $&done_level"',
+    ]
+    for bit in range(6):
+        lines += [f"meas tran level find v(code_out{bit}) at={SEARCH_DONE_US + 2}u",
+                  f'echo "code_out{bit} = $&level"']
+    for phase, start, end in windows:
+        if end <= stop:
+            lines.append(window_measures(phase, start, end))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), windows
+
+
+def found_code(figures, supply):
+    if need(figures, "done_level") < supply / 2:
+        raise BenchError("the search did not finish")
+    return sum(1 << bit for bit in range(6) if need(figures, f"code_out{bit}") > supply / 2)
+
+
+# NOISE DECK
+def noise_deck(env, fixture, code):
+    """Normal mode at a fixed code, then .noise of each output current into its load."""
+    array = "xdut.xbias.xarray"
+    lines = [
+        f"* output current noise at code {code}",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {fixture}",
+        f".include {expand('$ROOT/benches/code_sources.spice')}",
+        f".param code = {code}",
+        "",
+        "* The ac value only names the noise input; the output noise does not depend on it.",
+        "Vsup vdd 0 dc {vdd} ac 1",
+        "Vload vload 0 {vdd}",
+        "Ven en_src 0 {vdd}",
+        "Ren en_src en 1k",
+        "Vsettle settle_src 0 0",
+        "Rsettle settle_src settle 1k",
+        "Vtmode tmode_src 0 0",
+        "Rtmode tmode_src tmode 1k",
+        "Rpad pad 0 10Meg",
+        "Xdut vdd 0 en settle tmode c0 c1 c2 c3 c4 c5 crnd pad out0 out1 out2 out3 out4 out5 out6 out7",
+        "+ fq_static",
+        f".include {expand('$ROOT/benches/channel_loads.spice')}",
+        "",
+        "* Each sense current becomes a voltage of 1 V per ampere for .noise.",
+    ]
+    lines += [f"Hsense{k} sense{k} 0 vs{k} 1" for k in OUTPUTS]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f'let level = v({array}.vgm)',
+        'echo "vgm_normal = $&level"',
+        f'let level = v({array}.vgf)',
+        'echo "vgf_normal = $&level"',
+    ]
+    for k in OUTPUTS:
+        lines += [f"let ua = -i(vs{k})*1e6", f'echo "i_normal_{k} = $&ua"']
+    for k in OUTPUTS:
+        lines += [f"noise v(sense{k}) vsup dec 20 1k 10meg",
+                  "let na = onoise_total*1e9",
+                  f'echo "noise_{k} = $&na"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)

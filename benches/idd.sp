@@ -1,0 +1,31 @@
+* Fraquil supply current in normal mode, outputs on their own supply, comparator off
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code_sources.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+Vsup vdd 0 {vdd}
+Vload vload 0 {vdd}
+Ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
+Ren en_src en 1k
+Vsettle settle_src 0 pwl(0 {vdd} 11u {vdd} 11.002u 0)
+Rsettle settle_src settle 1k
+Vtmode tmode_src 0 0
+Rtmode tmode_src tmode 1k
+Rpad pad 0 10Meg
+
+Xdut vdd 0 en settle tmode c0 c1 c2 c3 c4 c5 crnd pad out0 out1 out2 out3 out4 out5 out6 out7
++ fq_static
+.include $ROOT/benches/channel_loads.spice
+
+.control
+set num_threads=1
+source $ROOT/benches/dc_trim.script
+
+* An operating point could settle the start-up latch either way, so the idle
+* current is read from a transient after power-up.
+tran 20n 60u 0 100n
+meas tran supply avg i(vsup) from=40u to=60u
+let normal_ua = -supply*1e6
+echo "normal_ua = $&normal_ua"
+.endc
+.end

@@ -1,0 +1,87 @@
+* Fraquil settling after an enable and after supply ramps of 1 us and 100 us
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code_sources.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* STIMULUS
+* The dc values give the normal-mode operating point that sets the final values.
+* settle follows the chip's rule: high from power-up until 10 us after the
+* later of the ramp's end and the enable.
+.param tramp = 1u
+.param ten = 20u
+.param en_follow = 0
+.param tsettle = {max(tramp, ten) + 10u}
+Vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Vload vload 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Ven en_src 0 dc {vdd} pwl(0 0 {tramp} {en_follow*vdd} {ten} {en_follow*vdd} {ten + 2n} {vdd})
+Ren en_src en 1k
+Vsettle settle_src 0 dc 0 pwl(0 0 {tramp} {vdd} {tsettle} {vdd} {tsettle + 2n} 0)
+Rsettle settle_src settle 1k
+Vtmode tmode_src 0 0
+Rtmode tmode_src tmode 1k
+Rpad pad 0 10Meg
+
+Xdut vdd 0 en settle tmode c0 c1 c2 c3 c4 c5 crnd pad out0 out1 out2 out3 out4 out5 out6 out7
++ fq_static
+.include $ROOT/benches/channel_loads.spice
+
+.control
+set num_threads=1
+set array = xdut.xbias.xarray
+source $ROOT/benches/dc_trim.script
+
+* FINAL VALUES
+op
+source $ROOT/benches/filter_check.script
+set final_plot = $curplot
+let finals = vector(8)
+foreach k 0 1 2 3 4 5 6 7
+  let finals[$k] = -i(vs$k)
+end
+
+* TRANSIENTS
+foreach case 1 2 3
+  if $case = 1
+    alterparam tramp = 1u
+    alterparam ten = 20u
+    alterparam en_follow = 0
+    set start = 20u
+    set stop = 80u
+    set name = enable
+  end
+  if $case = 2
+    alterparam tramp = 1u
+    alterparam ten = 1.001u
+    alterparam en_follow = 1
+    set start = 1u
+    set stop = 60u
+    set name = ramp_1us
+  end
+  if $case = 3
+    alterparam tramp = 100u
+    alterparam ten = 100.001u
+    alterparam en_follow = 1
+    set start = 100u
+    set stop = 160u
+    set name = ramp_100us
+  end
+  reset
+  tran 20n $stop 0 50n
+  let worst = 0
+  foreach k 0 1 2 3 4 5 6 7
+    let current = -i(vs$k)
+    let final = {$final_plot}.finals[$k]
+    let excess = abs(current - final) - 0.01*abs(final)
+    let outside = (excess + abs(excess))/(2*abs(excess) + 1e-30)
+    let last_out = vecmax(outside*time) - $start
+    if last_out > worst
+      let worst = last_out
+    end
+  end
+  let settle_us = worst*1e6
+  if $filter_ok = 1
+    echo "{$name}_us = $&settle_us"
+  end
+end
+.endc
+.end

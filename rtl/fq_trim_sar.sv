@@ -1,0 +1,44 @@
+// Successive-approximation trim search of the master current, clocked by the tester.
+`timescale 1ns / 1ps
+
+module fq_trim_sar (
+  input  logic       tclk,
+  input  logic       trst_n,
+  input  logic       tmode,
+  input  logic       cmp,       // high when the test copy is above the pad current
+  input  logic [5:0] code_in,   // configuration register, normal mode
+  output logic [5:0] code,      // to the DAC legs
+  output logic       round,     // half-unit leg
+  output logic [5:0] code_out,
+  output logic       done
+);
+
+  logic [5:0] trial;
+  logic [5:0] probe;            // bit under test, one-hot; zero before the start
+
+  // SEARCH
+  // cmp is sampled without a synchroniser: it has had a whole tclk period to
+  // settle since the last DAC change, and a second stage would cost a period per bit.
+  always_ff @(posedge tclk or negedge trst_n) begin
+    if (!trst_n) begin
+      trial <= '0;
+      probe <= '0;
+      done  <= 1'b0;
+    end else if (tmode && !done) begin
+      if (probe == '0) begin
+        trial <= 6'b100000;
+        probe <= 6'b100000;
+      end else begin
+        trial <= (cmp ? (trial & ~probe) : trial) | (probe >> 1);
+        probe <= probe >> 1;
+        done  <= probe[0];
+      end
+    end
+  end
+
+  // CODE MUX
+  assign code     = tmode ? trial : code_in;
+  assign round    = !tmode;
+  assign code_out = trial;
+
+endmodule
