@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/fraquil.toml
 
-.PHONY: all logic logic-bench gmid main comparator signoff unit test clean
+.PHONY: all deps logic logic-bench gmid main comparator signoff unit test clean
 
 all: logic
 
@@ -32,7 +32,10 @@ comparator:
 signoff: logic
 	signoff run $(CONFIG)
 
-unit:
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest
+
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 test: unit signoff

@@ -35,7 +35,7 @@ foreach k 0 1 2 3 4 5 6 7
   let high = 1.3 - v(l$k)
   let nominal = -i(vs$k)
   set nominal = $&nominal
-  dc vs$k $&low $&high 0.01
+  dc vs$k $&low $&high 0.05
   let current = -i(vs$k)
   let change = (vecmax(current) - vecmin(current))/$nominal*100
   echo "change$k = $&change"

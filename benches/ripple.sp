@@ -3,10 +3,10 @@
 .include $ROOT/benches/code_sources.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The channels keep their own supply, so the ripple reaches the outputs only
-* through the bias generator.
+* The channel loads share the rippling supply, so each out node moves with it
+* and its own capacitance adds to what the bias generator passes.
 Vsup vdd 0 dc {vdd} ac 0.02
-Vload vload 0 {vdd}
+Vload vload 0 dc {vdd} ac 0.02
 Ven en_src 0 {vdd}
 Ren en_src en 1k
 Vsettle settle_src 0 0

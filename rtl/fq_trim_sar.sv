@@ -1,5 +1,5 @@
 // Successive-approximation trim search of the master current, clocked by the tester.
-`timescale 1ns / 1ps
+`timescale 100ns / 100ns
 
 module fq_trim_sar (
   input  logic       tclk,

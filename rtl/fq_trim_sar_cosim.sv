@@ -1,5 +1,5 @@
 // Pin vectors of the trim search for ngspice's d_cosim.
-`timescale 1ns / 1ps
+`timescale 100ns / 100ns
 
 module fq_trim_sar_cosim (
   input  logic [9:0]  pins_in,   // code_in[5:0], cmp, tmode, trst_n, tclk

@@ -58,10 +58,10 @@ module fq_trim_sar_tb;
   endtask
 
   // RESET
+  logic [5:0] result;
+  real        fractions[3] = '{0.1, 0.5, 0.9};  // places of the threshold inside a step
+
   initial begin
-    logic [5:0] result;
-    real        expected;
-    real        fractions[3] = '{0.1, 0.5, 0.9};
 
     threshold = 31.5;
     trst_n = 1'b0;
@@ -78,7 +78,6 @@ module fq_trim_sar_tb;
     for (int step = 0; step < 64; step++) begin
       foreach (fractions[index]) begin
         search(step + fractions[index], result);
-        expected = step;
         if (result != step) begin
           failures++;
           $display("threshold %0.2f: found %0d, expected %0d", step + fractions[index], result, step);
