@@ -140,10 +140,11 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None):
         time += 25
     stop = stop_us or time
 
-    def pwl(points, scale=""):
-        return "pwl(" + " ".join(f"{t}u {v}{scale}" for t, v in points) + ")"
+    def pwl(points):
+        return "pwl(" + " ".join(f"{t}u {v:g}" for t, v in points) + ")"
 
-    settle_pwl = "pwl(" + " ".join(f"{t}u {{{v}*vdd}}" for t, v in settle_points) + ")"
+    high = search_vdd
+    settle_pwl = pwl([(t, v * high) for t, v in settle_points])
     lines = [
         f"* trim sequence, search at {search_vdd} V",
         f".include {env['SIGNOFF_HEADER']}",
@@ -155,12 +156,13 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None):
         f"Vload vload 0 {pwl(supply_points)}",
         "",
         "* PIN DRIVERS",
-        "Ven en_src 0 pwl(0 0 2u 0 2.002u {vdd})",
+        "* The pins swing to the search supply and keep that level through the later supply steps.",
+        f"Ven en_src 0 pwl(0 0 2u 0 2.002u {high})",
         f"Vsettle settle_src 0 {settle_pwl}",
-        "Vtmode tmode_src 0 pwl(0 0 25u 0 25.002u {vdd} 100u {vdd} 100.002u 0)",
-        "Vtrst trst_src 0 pwl(0 0 28u 0 28.002u {vdd})",
-        "Vtclk tclk_src 0 pulse(0 {vdd} 30u 2n 2n 5u 10u)",
-        "Vload_code load_src 0 pwl(0 0 100u 0 100.002u {vdd})",
+        f"Vtmode tmode_src 0 pwl(0 0 25u 0 25.002u {high} 100u {high} 100.002u 0)",
+        f"Vtrst trst_src 0 pwl(0 0 28u 0 28.002u {high})",
+        f"Vtclk tclk_src 0 pulse(0 {high} 30u 2n 2n 5u 10u)",
+        f"Vload_code load_src 0 pwl(0 0 100u 0 100.002u {high})",
         "Ren en_src en 1k",
         "Rsettle settle_src settle 1k",
         "Rtmode tmode_src tmode 1k",

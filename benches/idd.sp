@@ -25,7 +25,16 @@ source $ROOT/benches/dc_trim.script
 * current is read from a transient after power-up.
 tran 20n 60u 0 100n
 meas tran supply avg i(vsup) from=40u to=60u
+meas tran vgm avg v(xdut.xbias.xarray.vgm) from=40u to=60u
+meas tran vgf avg v(xdut.xbias.xarray.vgf) from=40u to=60u
+meas tran rail avg v(vdd) from=40u to=60u
 let normal_ua = -supply*1e6
-echo "normal_ua = $&normal_ua"
+let offset_mv = (vgf - vgm)*1000
+echo "filter_offset_mv = $&offset_mv"
+if abs(offset_mv) > 1 or vgf < 0 or vgf > rail or vgm < 0 or vgm > rail
+  echo "idd: filter node outside its range, no figure"
+else
+  echo "normal_ua = $&normal_ua"
+end
 .endc
 .end
