@@ -24,8 +24,9 @@ search clocked by the tester sets the DAC code.
 ## Results
 
 All figures are from the schematic with estimated wire loads; no block is drawn
-yet. Each was made by `signoff sim signoff/fraquil.toml BENCH --corner C` on the
-commit that added this table, and the CI's `signoff run` repeats every one. The
+yet. They come from `signoff run signoff/fraquil.toml` in CI on a clean clone
+(its table is `build/signoff/fraquil/spec/table.md`), and each was also made alone
+by `signoff sim signoff/fraquil.toml BENCH --corner C` with the same result. The
 corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V,
 -30 C) and fast (ff, resistors and capacitors low, 1.98 V, 85 C). The trim and
 function rows run at 27 C at each corner, as the production trim does.
@@ -49,7 +50,10 @@ function rows run at 27 C at each corner, as the production trim does.
 | gm_temperature, stretch: replica gm from -30 to 85 C | 15 % | 7.4 | 8.3 | 6.1 |
 | ripple_40mhz, stretch | 1 % | 0.68 | 0.79 | 0.64 |
 
-The settle_ramp_100us row reads 0 because every output is already within 1% when
+The noise figures leave out R_f's own thermal noise, because the kit's res_xhigh_po
+makes none in ngspice. A plain resistor of the same value in its place gave about
+0.24 nA at an output (a design run of the array alone at tt, schematic, not kept as a
+bench). The settle_ramp_100us row reads 0 because every output is already within 1% when
 the ramp ends. The search finds code 28 at tt, 40 at slow and 14 at fast (27 C). Not built yet,
 and listed in `signoff/pending`: the Python model and its noise agreement row, the
 array's layout (the noise and ripple rows are meant for the extracted array), the
