@@ -86,3 +86,9 @@ Benches
 - **d_cosim does not survive a second analysis.** A second transient in the same
   ngspice run found no co-simulator inputs or outputs. The trim bench therefore runs
   the search, the code load and every supply window in one transient.
+- **Icarus shim reported a time reversal.** With the RTL at a 1 ps time precision, a
+  rejected ngspice step of 0.26 ns put the simulated Verilog ahead of the analog
+  time, the shim printed an error, and one trim sample was voided. The RTL now has
+  a 100 ns time unit and precision, which is no finer than the largest step that the
+  function (50 ns) and trim (100 ns) transients can take back, and the tester's
+  100 kHz clock loses nothing by it.
