@@ -82,7 +82,7 @@ Benches
 - **Compliance sweep took minutes a point.** Every point of the .dc sweep of an output
   needed dynamic gmin stepping, most likely because R_f's body resistance depends on
   abs(v) of its own terminals, which have no voltage across them in DC. The sweep
-  step is 50 mV, which keeps the bench near a minute.
+  step is 50 mV, and the bench took 2.7 minutes at the slow corner in the CI run.
 - **d_cosim does not survive a second analysis.** A second transient in the same
   ngspice run found no co-simulator inputs or outputs. The trim bench therefore runs
   the search, the code load and every supply window in one transient.

@@ -57,12 +57,11 @@ module fq_trim_sar_tb;
     tmode = 1'b0;
   endtask
 
-  // RESET
   logic [5:0] result;
   real        fractions[3] = '{0.1, 0.5, 0.9};  // places of the threshold inside a step
 
+  // RESET
   initial begin
-
     threshold = 31.5;
     trst_n = 1'b0;
     #(PERIOD / 4);
