@@ -1,10 +1,11 @@
 PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/fraquil.toml
+ARRAY_CONFIG := signoff/fq_array.toml
 
 .PHONY: all deps logic logic-bench gmid main comparator signoff unit test clean
 
-all: logic
+all: logic layout
 
 # LOGIC
 $(BUILD)/logic/fq_trim_sar.vvp: rtl/fq_trim_sar.sv rtl/fq_trim_sar_cosim.sv
@@ -18,19 +19,36 @@ gmid:
 	$(PYTHON) benches/gmid/sweep.py --out $(BUILD)/gmid
 
 # WHOLE CIRCUIT AT TT
-main: logic
+main: logic layout
 	signoff sim $(CONFIG) function --corner tt
 
 # COMPARATOR RECORDS
-comparator:
+# One run folder a bench and corner, because each run empties its folder.
+comparator: logic
 	for corner in tt slow fast; do \
-	  signoff sim $(CONFIG) comparator_step --corner $$corner; \
-	  signoff sim $(CONFIG) comparator_dc --corner $$corner; \
+	  for bench in comparator_step comparator_dc; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --out $(BUILD)/comparator/$$bench-$$corner \
+	      || exit 1; \
+	  done; \
 	done
 
 # SIGN-OFF
-signoff: logic
+signoff: logic layout
+	signoff run $(ARRAY_CONFIG)
 	signoff run $(CONFIG)
+
+# LAYOUT
+.PHONY: layout layout-png
+
+$(BUILD)/gds/fq_array.gds: layout/fq_array.py
+	$(PYTHON) -m pip install -q --disable-pip-version-check gdstk
+	$(PYTHON) layout/fq_array.py --out $@
+
+layout: $(BUILD)/gds/fq_array.gds
+
+# The picture is committed; KLayout draws it from the GDS.
+layout-png: $(BUILD)/gds/fq_array.gds
+	klayout -zz -r layout/fq_array_png.py -rd gds=$< -rd png=doc/fq_array.png
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest
@@ -52,3 +70,46 @@ $(BUILD)/logic/fq_trim_sar_tb.vvp: rtl/fq_trim_sar.sv benches/logic/fq_trim_sar_
 
 logic-bench: $(BUILD)/logic/fq_trim_sar_tb.vvp
 	vvp -n $<
+
+# CROSSED CORNERS AND MISMATCH
+# Outside CI. Each crossing gets its own run and table, because signoff drops a row's
+# figures at every corner once one of its runs fails. A missed row is kept as a result,
+# while a row that signoff could not measure (a crash, or no figure printed) fails the
+# target. The commit and the working tree's state are written before the runs start.
+CROSSED_CONFIG := corners/crossed.toml
+CROSSED_BENCHES := startup loop comparator_dc compliance function noise
+CROSSED_CORNERS := sf_1v62_cold sf_1v62_hot sf_1v98_cold sf_1v98_hot \
+  fs_1v62_cold fs_1v62_hot fs_1v98_cold fs_1v98_hot ss_1v62_hot ff_1v62_cold \
+  ff_rchigh_1v62 ff_rchigh_1v98 ss_rclow_1v62 ss_rclow_1v98
+MISMATCH_SAMPLES := 50
+
+.PHONY: crossed mismatch
+
+crossed: logic
+	signoff validate $(CROSSED_CONFIG)
+	mkdir -p $(BUILD)/crossed
+	{ date -u; git rev-parse HEAD; git status --short; } > $(BUILD)/crossed/tree.txt
+	unmeasured=""; \
+	for corner in $(CROSSED_CORNERS); do \
+	  signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $$corner -j 2 \
+	    --out $(BUILD)/crossed/$$corner > $(BUILD)/crossed/$$corner.log 2>&1; \
+	  cat $(BUILD)/crossed/$$corner.log; \
+	  table=$(BUILD)/crossed/$$corner/spec/table.md; \
+	  if ! test -f $$table || grep -q "| not measured" $$table; then unmeasured="$$unmeasured $$corner"; fi; \
+	done; \
+	$(PYTHON) corners/crossed_summary.py $(BUILD)/crossed $(CROSSED_CORNERS) \
+	  > $(BUILD)/crossed/summary.csv; summarised=$$?; \
+	test -z "$$unmeasured" || { echo "crossed: rows not measured at$$unmeasured"; exit 1; }; \
+	exit $$summarised
+
+mismatch: logic
+	mkdir -p $(BUILD)
+	{ date -u; git rev-parse HEAD; git status --short; } > $(BUILD)/mismatch.tree
+	signoff sim $(CONFIG) trim --corner fast --samples $(MISMATCH_SAMPLES) -j 2 \
+	  --out $(BUILD)/mismatch > $(BUILD)/mismatch.log 2>&1; \
+	cat $(BUILD)/mismatch.log; \
+	table=$(BUILD)/mismatch/spec/table.md; \
+	if ! test -f $$table || grep -q "| not measured" $$table; then echo "mismatch: rows not measured"; exit 1; fi
+	$(PYTHON) corners/mismatch_summary.py $(BUILD)/mismatch/spec/values.csv \
+	  --samples $(MISMATCH_SAMPLES) > $(BUILD)/mismatch.summary
+	cat $(BUILD)/mismatch.summary

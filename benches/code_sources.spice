@@ -15,3 +15,8 @@ Rc3 c3_src c3 1k
 Rc4 c4_src c4 1k
 Rc5 c5_src c5 1k
 Rcrnd crnd_src crnd 1k
+
+* TEMPERATURE PROBE
+* ngspice keeps no variable with the run's .temp, so a behavioural source reports it for
+* dc_trim.script, which trims at 27 C and then returns to it.
+Btemp corner_temp 0 v=temper

@@ -1,85 +1,89 @@
 * Fraquil comparator: threshold of the test-mode comparator by a .dc transfer
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/code_sources.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
-* Stand-in sources and the load cell run from their own supplies, so i(vsup) is the comparator's alone.
+* The comparator has its own source, so i(vcmp) is its current alone.
 Vsup vdd 0 {vdd}
-Vaux aux 0 {vdd}
+Vcmp vcmp 0 {vdd}
+Vload vload 0 {vdd}
 Vlogic vlogic 0 {vdd}
+
+* PINS
+* Test mode with settle held high, as during the search.
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vsettle settle_src 0 {vdd}
+Rsettle settle_src settle 1k
 Vtmode tmode_src 0 {vdd}
 Rtmode tmode_src tmode 1k
-
-* TEST UNIT STAND-IN
-* A wide-swing master fed by an ideal current sets the gate of an array unit whose drain is tin.
-* Both copy the units of fq_array, and the cascode bias copies its reference.
-Iref aux gate 20u
-XMMC gate cas mx 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMMB0 mx gate ms0 0 sky130_fd_pr__nfet_01v8 w=15.5 l=6.5 ad=4.5 as=4.5 pd=31.58 ps=31.58
-XMMB1 mx gate ms1 0 sky130_fd_pr__nfet_01v8 w=15.5 l=6.5 ad=4.5 as=4.5 pd=31.58 ps=31.58
-XRMS0 ms0 0 0 sky130_fd_pr__res_high_po w=2.2 l=66.5
-XRMS1 ms1 0 0 sky130_fd_pr__res_high_po w=2.2 l=66.5
-Icas aux cas 5u
-XMCR cas cas ncs 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRB ncs 0 0 sky130_fd_pr__res_high_po w=1 l=183
-Vmeas tin unit 0
-XUC unit cas ux 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XUB0 ux gate us0 0 sky130_fd_pr__nfet_01v8 w=15.5 l=6.5 ad=4.5 as=4.5 pd=31.58 ps=31.58
-XUB1 ux gate us1 0 sky130_fd_pr__nfet_01v8 w=15.5 l=6.5 ad=4.5 as=4.5 pd=31.58 ps=31.58
-XURS0 us0 0 0 sky130_fd_pr__res_high_po w=2.2 l=66.5
-XURS1 us1 0 0 sky130_fd_pr__res_high_po w=2.2 l=66.5
-Ctin tin 0 50f
 
 * TESTER ON THE PAD
 Ipad pad 0 20u
 Cpad pad 0 50p
 Rpad pad 0 10Meg
 
-* CORE MIRROR STAND-IN
-* The right branch of fq_core: twenty units, their cascode and the cascode resistor, fed by an ideal 20 Iu.
-XCP pr vbp aux aux sky130_fd_pr__pfet_01v8_lvt w=60 l=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XCPC vbp vbpc pr aux sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCR vbp vbpc 0 sky130_fd_pr__res_high_po w=0.69 l=126.27
-Icore vbpc 0 5u
-
-* DUT
-Xdut vdd 0 tmode vbp vbpc tin pad cmp fq_comparator
+* BIAS BLOCKS AND COMPARATOR
+* The test current is sensed between the test unit's drain and the comparator's input.
+Xpath vdd vcmp 0 en settle tmode c0 c1 c2 c3 c4 c5 crnd pad cmp tout tin out0 out1 out2 out3
++ out4 out5 out6 out7 fq_test_path
+Vmeas tin tout 0
+.include $ROOT/benches/channel_loads.spice
 
 * LOAD
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 Xload cmp 0 0 vlogic vlogic cmpb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(cmp) v(tin) v(pad) v(xdut.sense) i(vmeas) i(vsup)
+set array = xpath.xarray
+set supply_sources = ( vsup vcmp vload vlogic ven vsettle vtmode )
+source $ROOT/benches/dc_trim.script
 
-* OPERATING POINT
+* OPERATING POINT, TEST MODE
+* The rounding leg is off in test mode.
+alter vcrnd dc = 0
 op
+source $ROOT/benches/filter_check.script
 let tin_v = v(tin)
 let pad_v = v(pad)
-let idd_test_ua = -i(vsup) * 1e6
-print tin_v pad_v idd_test_ua
+let idd_test_ua = -i(vcmp) * 1e6
+let itest_ua = i(vmeas) * 1e6
+set itest = $&itest_ua
+print tin_v pad_v idd_test_ua itest_ua
 
 * COARSE TRANSFER
-dc iref 19.6u 20.4u 10n
-let half = v(vdd)[0] / 2
-meas dc icoarse when v(cmp) = $&half
-let low = icoarse - 30n
-let high = icoarse + 30n
+* The pad current is swept across the test current. cmp falls as the pad passes the copy.
+let low = ($itest - 0.3) * 1e-6
+let high = ($itest + 0.3) * 1e-6
+dc ipad $&low $&high 10n
+let half = v(vcmp)[0] / 2
+meas dc pcoarse when v(cmp) = $&half
+let low = pcoarse - 15n
+let high = pcoarse + 15n
 
 * FINE TRANSFER
-dc iref $&low $&high 0.25n
-let half = v(vdd)[0] / 2
-meas dc itrip find i(vmeas) when v(cmp) = $&half
-meas dc sense_trip_v find v(xdut.sense) when v(cmp) = $&half
-let threshold_error_pct = (itrip - 20u) / 20u * 100
-print threshold_error_pct sense_trip_v
+dc ipad $&low $&high 0.25n
+let half = v(vcmp)[0] / 2
+meas dc ptrip when v(cmp) = $&half
+meas dc ttrip find i(vmeas) when v(cmp) = $&half
+meas dc sense_trip_v find v(xpath.xcmp.sense) when v(cmp) = $&half
+let threshold_error_pct = (ttrip - ptrip) / ptrip * 100
+if $filter_ok = 1
+  print threshold_error_pct sense_trip_v
+else
+  echo "comparator_dc: filter check failed, no threshold"
+end
 
-* POWER-DOWN
+* NORMAL MODE
+* The test unit moves to its own diode and keeps its current.
 alter vtmode dc = 0
 alter ipad dc = 0
 op
-let idd_off_na = -i(vsup) * 1e9
-let tin_off_na = i(vmeas) * 1e9
+let idd_normal_ua = -i(vcmp) * 1e6
+let tin_normal_v = v(tin)
+let unit_shift_pct = (i(vmeas) * 1e6 / $itest - 1) * 100
 let cmp_off_v = v(cmp)
-print idd_off_na tin_off_na cmp_off_v
+print idd_normal_ua tin_normal_v unit_shift_pct cmp_off_v
 .endc
 .end

@@ -122,16 +122,18 @@ SEARCH_DONE_US = 95
 MID_CODE = 32
 
 
-def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None):
+def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
     """The tester's trim sequence on the whole circuit in one transient.
 
     Untrimmed window at the register's reset value (mid code), search at search_vdd,
-    the found code loaded into code_in with tmode low, then one window at each of
-    the further supplies, each after settle has been held high again for 10 us.
+    the found code loaded into code_in while tmode is still high, tmode and settle
+    dropped together, then one window at each of the further supplies, each after
+    settle has been held high again for 10 us. With temp, the run is at that
+    temperature instead of the corner's.
     """
     supply_points = [(0, 0), (1, search_vdd)]
     windows = [("untrimmed", 20, 25), ("trimmed", 120, 125)]
-    settle_points = [(0, 1), (12, 1), (12.002, 0), (25, 0), (25.002, 1), (110, 1), (110.002, 0)]
+    settle_points = [(0, 1), (12, 1), (12.002, 0), (25, 0), (25.002, 1), (100, 1), (100.002, 0)]
     time = 125
     for index, supply in enumerate(supplies):
         supply_points += [(time, supply_points[-1][1]), (time + 1, supply)]
@@ -162,7 +164,7 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None):
         f"Vtmode tmode_src 0 pwl(0 0 25u 0 25.002u {high} 100u {high} 100.002u 0)",
         f"Vtrst trst_src 0 pwl(0 0 28u 0 28.002u {high})",
         f"Vtclk tclk_src 0 pulse(0 {high} 30u 2n 2n 5u 10u)",
-        f"Vload_code load_src 0 pwl(0 0 100u 0 100.002u {high})",
+        f"Vload_code load_src 0 pwl(0 0 99u 0 99.002u {high})",
         "Ren en_src en 1k",
         "Rsettle settle_src settle 1k",
         "Rtmode tmode_src tmode 1k",
@@ -192,6 +194,10 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None):
         "",
         ".control",
         "set num_threads=1",
+    ]
+    if temp is not None:
+        lines.append(f"option temp={temp}")
+    lines += [
         f"tran 50n {stop}u 0 100n",
         f"meas tran done_level find v(done) at={SEARCH_DONE_US + 2}u",
         'echo "done_level = $&done_level"',
@@ -212,9 +218,77 @@ def found_code(figures, supply):
     return sum(1 << bit for bit in range(6) if need(figures, f"code_out{bit}") > supply / 2)
 
 
+# FILTER RESISTOR
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[;$]", " " + raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def filter_resistor(text, cell="fq_array", start="vgm", end="vgf"):
+    """The res_xhigh_po instances of R_f: a series chain from start to end inside cell.
+
+    Returns (name, node, node, substrate, model and parameters) for each segment, from
+    start to end. A chain that branches, or no chain at all, fails.
+    """
+    body = None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            body = []
+        elif words[0].lower() == ".ends" and body is not None:
+            break
+        elif body is not None:
+            body.append(words)
+    if body is None:
+        raise BenchError(f"no subcircuit {cell}")
+    segments = [words for words in body
+                if words[0][0] in "xX" and len(words) >= 5 and "res_xhigh_po" in words[4]]
+    chain = []
+    node = start
+    while node != end:
+        touching = [words for words in segments
+                    if node in words[1:3] and words not in chain]
+        if len(touching) != 1:
+            raise BenchError(f"R_f: {len(touching)} res_xhigh_po segments at node {node} of {cell}")
+        segment = touching[0]
+        chain.append(segment)
+        node = segment[2] if segment[1] == node else segment[1]
+    return [(words[0], words[1], words[2], words[3], " ".join(words[4:])) for words in chain]
+
+
+def filter_resistor_copy(segments, start="vgm", end="vgf"):
+    """A subcircuit of the same segments between ports a and b, substrate on port sub."""
+    ports = {start: "a", end: "b"}
+    lines = [".subckt fq_rf_copy a b sub"]
+    for name, first, second, _, rest in segments:
+        lines.append(f"{name} {ports.get(first, first)} {ports.get(second, second)} sub {rest}")
+    lines.append(".ends fq_rf_copy")
+    return "\n".join(lines)
+
+
 # NOISE DECK
-def noise_deck(env, fixture, code):
-    """Normal mode at a fixed code, then .noise of each output current into its load."""
+RF_PROBE_MV = 100  # across the copy; R_f's voltage coefficient moves it by under 1e-4
+
+
+def noise_deck(env, fixture, code, filter_segments):
+    """Normal mode at a fixed code, then .noise of each output current into its load.
+
+    Each output is run without and then with R_f's thermal noise. The kit's res_xhigh_po
+    body makes no noise in ngspice, so a plain resistor of R_f's value, measured on a
+    separate copy of its segments at the operating point, is shorted by a 0 V source
+    whose current a CCCS copies across R_f. The plain resistor carries no DC current.
+    """
     array = "xdut.xbias.xarray"
     lines = [
         f"* output current noise at code {code}",
@@ -243,8 +317,24 @@ def noise_deck(env, fixture, code):
     lines += [f"Hsense{k} sense{k} 0 vs{k} 1" for k in OUTPUTS]
     lines += [
         "",
+        "* R_F THERMAL NOISE",
+        "* A copy of R_f's segments between two sources near vgm gives its value at the corner.",
+        filter_resistor_copy(filter_segments),
+        "Xrf_copy rf_a rf_b 0 fq_rf_copy",
+        "Vrf_a rf_a 0 0.9",
+        "Vrf_b rf_b 0 0.89",
+        "Rrf_noise rf_noise 0 1G",
+        "Vrf_noise rf_noise 0 0",
+        f"Frf_noise {array}.vgm {array}.vgf Vrf_noise 0",
+        "",
         ".control",
         "set num_threads=1",
+        "op",
+        f"let level = v({array}.vgm)",
+        f"let high = level + {RF_PROBE_MV / 2000}",
+        f"let low = level - {RF_PROBE_MV / 2000}",
+        "alter vrf_a dc = $&high",
+        "alter vrf_b dc = $&low",
         "op",
         f'let level = v({array}.vgm)',
         'echo "vgm_normal = $&level"',
@@ -253,9 +343,38 @@ def noise_deck(env, fixture, code):
     ]
     for k in OUTPUTS:
         lines += [f"let ua = -i(vs{k})*1e6", f'echo "i_normal_{k} = $&ua"']
+    lines += [
+        "let rf = (v(rf_a) - v(rf_b))/i(vrf_b)",
+        "set rf_value = $&rf",
+        'echo "rf_ohm = $rf_value"',
+    ]
+    for k in OUTPUTS:
+        lines += [f"noise v(sense{k}) vsup dec 20 1k 10meg",
+                  "let na = onoise_total*1e9",
+                  f'echo "noise_kit_{k} = $&na"']
+    lines += [
+        "alter rrf_noise = $rf_value",
+        "alter frf_noise gain = 1",
+    ]
     for k in OUTPUTS:
         lines += [f"noise v(sense{k}) vsup dec 20 1k 10meg",
                   "let na = onoise_total*1e9",
                   f'echo "noise_{k} = $&na"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def noise_figures(figures, supply):
+    """Readings of a noise run: worst output noise without and with R_f, R_f, the output currents."""
+    check_filter(figures, "normal", supply)
+    currents = output_currents(figures, "normal")
+    filter_ohm = need(figures, "rf_ohm")
+    if not 1e3 < filter_ohm < 1e9:
+        raise BenchError(f"R_f read as {filter_ohm} Ohm")
+    kit_only = [need(figures, f"noise_kit_{k}") for k in OUTPUTS]
+    with_filter = [need(figures, f"noise_{k}") for k in OUTPUTS]
+    for k, (total, kit) in enumerate(zip(with_filter, kit_only)):
+        if not 0 < kit <= total:
+            raise BenchError(f"output {k}: {total} nA with R_f against {kit} nA without")
+    return {"currents": currents, "filter_ohm": filter_ohm,
+            "kit_na": max(kit_only), "total_na": max(with_filter)}

@@ -7,8 +7,9 @@ Vsup vdd 0 {vdd}
 Vload vload 0 {vdd}
 
 * PIN DRIVERS
+* The tester drops settle with tmode, so the outputs are read as test mode leaves them.
 Ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
-Vsettle settle_src 0 pwl(0 {vdd} 90u {vdd} 90.002u 0)
+Vsettle settle_src 0 pwl(0 {vdd} 80u {vdd} 80.002u 0)
 Vtmode tmode_src 0 pwl(0 0 2u 0 2.002u {vdd} 80u {vdd} 80.002u 0)
 Vtrst trst_src 0 pwl(0 0 5u 0 5.002u {vdd})
 Vtclk tclk_src 0 pulse(0 {vdd} 10u 2n 2n 5u 10u)

@@ -19,12 +19,13 @@ Xdut vdd 0 en settle tmode c0 c1 c2 c3 c4 c5 crnd pad out0 out1 out2 out3 out4 o
 
 .control
 set num_threads=1
-option temp=27
+set array = xdut.xbias.xarray
+set supply_sources = ( vsup vload ven )
 source $ROOT/benches/dc_trim.script
 
 * The channel load on out0 stands for the channel's input device. Device
 * parameters are read from the circuit, so they land in the first plot.
-set array = xdut.xbias.xarray
+option temp=27
 op
 source $ROOT/benches/filter_check.script
 set base_plot = $curplot

@@ -9,12 +9,10 @@ xcore vdd 0 en vbp vbpc fq_core
 xdac vdd 0 vbp vbpc 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 vdd 0 iout icas fq_dac
 
 * LOADS
-vim iout vgm 0
-xml vgm vgm sm 0 sky130_fd_pr__nfet_01v8 w=31 l=6.5 ad=8.99 as=8.99 pd=62.58 ps=62.58
-xrl sm 0 0 sky130_fd_pr__res_high_po w=2.2 l=33
-vic icas vci 0
-xmc vci vci sc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrc sc 0 0 sky130_fd_pr__res_high_po w=1 l=183
+* The array takes the master current and the cascode reference current, as on the chip. settle
+* is held high, so the gate line follows the master, and the sinks drain from the supply.
+vim iout im 0
+xarray vdd 0 en vdd im icas vdd vdd vdd vdd vdd vdd vdd vdd vdd fq_array
 
 * ESTIMATED WIRE LOADS
 cw_vbp vbp 0 60f

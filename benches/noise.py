@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Integrated output current noise, 1 kHz to 10 MHz, at the code that the search finds."""
+"""Integrated output current noise, 1 kHz to 10 MHz, at the code that the search finds at 27 C and 1.8 V."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fqbench  # noqa: E402
+
+SEARCH_VDD = 1.8
+SEARCH_TEMP = 27
 
 
 def main():
@@ -14,20 +17,26 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         supply = float(env["SIGNOFF_VDD"])
         fixture = fqbench.netlist_files(folder)
-        deck, _ = fqbench.search_deck(env, fixture, supply, stop_us=fqbench.SEARCH_DONE_US + 5)
-        code = fqbench.found_code(fqbench.run(folder, "search", deck), supply)
+        segments = fqbench.filter_resistor((fqbench.ROOT / "spice/fq_array.spice").read_text())
 
-        figures = fqbench.run(folder, "noise", fqbench.noise_deck(env, fixture, code))
-        fqbench.check_filter(figures, "normal", supply)
-        currents = fqbench.output_currents(figures, "normal")
-        densities = [fqbench.need(figures, f"noise_{k}") for k in fqbench.OUTPUTS]
+        # the tester's search, then the corner
+        deck, _ = fqbench.search_deck(env, fixture, SEARCH_VDD, stop_us=fqbench.SEARCH_DONE_US + 5,
+                                      temp=SEARCH_TEMP)
+        code = fqbench.found_code(fqbench.run(folder, "search", deck), SEARCH_VDD)
+        figures = fqbench.run(folder, "noise", fqbench.noise_deck(env, fixture, code, segments))
+
+        result = fqbench.noise_figures(figures, supply)
     except fqbench.BenchError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
 
+    currents = result["currents"]
     print(f"code = {code}")
+    print(f"corner_current_ua = {sum(currents) / len(currents):.4f}")
     print(f"current_error_pct = {fqbench.worst_error_pct(currents):.4f}")
-    print(f"inoise_na = {max(densities):.4f}")
+    print(f"rf_mohm = {result['filter_ohm'] / 1e6:.4f}")
+    print(f"inoise_kit_na = {result['kit_na']:.4f}")
+    print(f"inoise_na = {result['total_na']:.4f}")
     return 0
 
 

@@ -22,6 +22,7 @@ Xdut vdd 0 en settle tmode c0 c1 c2 c3 c4 c5 crnd pad out0 out1 out2 out3 out4 o
 .control
 set num_threads=1
 set array = xdut.xbias.xarray
+set supply_sources = ( vsup vload ven )
 source $ROOT/benches/dc_trim.script
 op
 source $ROOT/benches/filter_check.script

@@ -1,4 +1,4 @@
-* Fraquil settling after an enable and after supply ramps of 1 us and 100 us
+* Fraquil settling after an enable, after supply ramps of 1 us and 100 us, and after test mode
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code_sources.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -6,19 +6,27 @@
 * STIMULUS
 * The dc values give the normal-mode operating point that sets the final values.
 * settle follows the chip's rule: high from power-up until 10 us after the
-* later of the ramp's end and the enable.
+* later of the ramp's end and the enable. In the exit case the tester holds test
+* mode at the trimmed code after a finished search, where the logic has already turned
+* the rounding leg on, lets go of the pad, and drops tmode and settle together.
 .param tramp = 1u
 .param ten = 20u
 .param en_follow = 0
-.param tsettle = {max(tramp, ten) + 10u}
+.param exit_case = 0
+.param texit = 40u
+.param tsettle = {exit_case ? texit : max(tramp, ten) + 10u}
 Vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Vload vload 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Ven en_src 0 dc {vdd} pwl(0 0 {tramp} {en_follow*vdd} {ten} {en_follow*vdd} {ten + 2n} {vdd})
 Ren en_src en 1k
 Vsettle settle_src 0 dc 0 pwl(0 0 {tramp} {vdd} {tsettle} {vdd} {tsettle + 2n} 0)
 Rsettle settle_src settle 1k
-Vtmode tmode_src 0 0
+Vtmode tmode_src 0 dc 0 pwl(0 0 2u 0 2.002u {exit_case*vdd} {texit} {exit_case*vdd} {texit + 2n} 0)
 Rtmode tmode_src tmode 1k
+
+* TESTER ON THE PAD
+Ipad pad 0 dc 0 pwl(0 0 3u 0 4u {exit_case*20u} {texit - 3u} {exit_case*20u} {texit - 2u} 0)
+Cpad pad 0 50p
 Rpad pad 0 10Meg
 
 Xdut vdd 0 en settle tmode c0 c1 c2 c3 c4 c5 crnd pad out0 out1 out2 out3 out4 out5 out6 out7
@@ -28,6 +36,7 @@ Xdut vdd 0 en settle tmode c0 c1 c2 c3 c4 c5 crnd pad out0 out1 out2 out3 out4 o
 .control
 set num_threads=1
 set array = xdut.xbias.xarray
+set supply_sources = ( vsup vload ven )
 source $ROOT/benches/dc_trim.script
 
 * FINAL VALUES
@@ -40,7 +49,7 @@ foreach k 0 1 2 3 4 5 6 7
 end
 
 * TRANSIENTS
-foreach case 1 2 3
+foreach case 1 2 3 4
   if $case = 1
     alterparam tramp = 1u
     alterparam ten = 20u
@@ -65,9 +74,19 @@ foreach case 1 2 3
     set stop = 160u
     set name = ramp_100us
   end
+  if $case = 4
+    alterparam tramp = 1u
+    alterparam ten = 1.001u
+    alterparam en_follow = 1
+    alterparam exit_case = 1
+    set start = 40u
+    set stop = 100u
+    set name = tmode_exit
+  end
   reset
   tran 20n $stop 0 50n
   let worst = 0
+  let peak = 0
   foreach k 0 1 2 3 4 5 6 7
     let current = -i(vs$k)
     let final = {$final_plot}.finals[$k]
@@ -77,10 +96,19 @@ foreach case 1 2 3
     if last_out > worst
       let worst = last_out
     end
+    let deviation = vecmax(abs(current - final)/abs(final)*(time ge $start))*100
+    if deviation > peak
+      let peak = deviation
+    end
   end
   let settle_us = worst*1e6
   if $filter_ok = 1
     echo "{$name}_us = $&settle_us"
+  end
+
+  * The exit case also gives its largest departure from the final value.
+  if $case = 4
+    echo "{$name}_peak_pct = $&peak"
   end
 end
 .endc

@@ -9,6 +9,12 @@ review. Nine faults remained after merging duplicates, and each was fixed in the
 plan. The table keeps the failing case, the fix, and the bench or test that covers
 the fix in this design.
 
+The first cut was then reviewed against the specification and the plan in the same
+way, with three short decks run at tt, and its crossed corners were run on the
+schematic. Five more faults were found (R10 to R14), and each was fixed in the
+design or its benches. Their figures are from the schematic, with the array's
+working netlist at the time of the run, and name the run that made them.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 8 30 24 34
@@ -26,21 +32,23 @@ the fix in this design.
        ends at code 31 (+4.4%).
      - A clamp holds the common-gate device in saturation whatever the decision, so
        the pad voltage never moves.
-     - ``benches/comparator_step.sp`` steps the copy 0.5% across the pad current in
-       both directions and reports both decision times and the pad excursion
-       (``make comparator``). The function and trim benches carry 50 pF and 10 MOhm
-       on the pad. A target placed exactly between two codes is not forced in the
-       whole-circuit benches, since the code is set by the core current.
+     - ``benches/comparator_step.sp`` steps the copy across the pad current in both
+       directions with the DAC's half-unit leg (0.27 to 0.37% either side) and reports
+       both decision times and the pad excursion (``make comparator``, see R13). The
+       function and trim benches carry 50 pF and 10 MOhm on the pad. A target placed
+       exactly between two codes is not forced in the whole-circuit benches, since the
+       code is set by the core current.
    * - R2
      - high
      - At the fast corner near code 6 the step is 1.72%. A search that keeps a bit
        while the copy is below the pad current ends 0 to 1 step low, and the budget
        sums to 3.3% (3.5% near code 0).
-     - A half-unit DAC leg, off in test mode and on in normal mode, centres the
-       result within half a step.
+     - A half-unit DAC leg, off during the search and on once it is done and in
+       normal mode, centres the result within half a step.
      - The logic bench (``benches/logic/fq_trim_sar_tb.sv``) checks the rounded
-       result for three thresholds inside each of the 64 steps. The trim row at the
-       fast corner. The yield model is not built yet.
+       result for three thresholds inside each of the 64 steps, and the leg's state
+       in every period of each search. The trim row at the fast corner. The yield
+       model is not built yet.
    * - R3
      - medium
      - The kit's mismatch constants apply to each device, so a pair differs by
@@ -108,3 +116,86 @@ the fix in this design.
        register model in one transient. The function, trim, noise, compliance,
        ripple, settle and gm benches withhold their figure when the filter check
        fails, and ``tests/test_fqbench.py`` covers the check in the command benches.
+   * - R10
+     - high
+     - At tt, code 28, the tester drops tmode and settle together. The comparator
+       powers down, tout falls from 1.12 V to 0 V, and the test unit's bottom device
+       leaves saturation and pulls about 0.26 pC from vgf while the bypass is open.
+       Every output reads -2.9% and recovers with R_f C_f near 1.1 ms. The function
+       and trim benches hid it by holding settle 10 us past tmode.
+     - Outside test mode the comparator steers tin to a diode of its own
+       (pfet_01v8_lvt 30/1 behind a pfet_01v8 switch on tmode), so the test unit stays
+       saturated at its own current in both modes. tin moves by +0.012, -0.011 and
+       +0.029 V between the modes at tt, slow and fast, and the unit's current by
+       under 0.001%. The normal-mode supply current grows by the test unit's 20 uA.
+       The rounding leg now turns on once the search is done, while settle is still
+       high, so leaving test mode does not move the master either.
+     - The settle bench's exit case (``tmode_exit_us``, own row settle_tmode_exit,
+       20 us): test mode at the trimmed code, tmode and settle falling together, final
+       value from the normal-mode operating point. ``signoff sim`` gave 0 us at tt,
+       slow and fast, with largest departures of 0.073, 0.060 and 0.064%. The same
+       case on the first cut's comparator read 60 us, the whole window, with a
+       largest departure of 2.3% at tt. The function and trim benches drop settle
+       with tmode: function 0.244, 0.227 and 0.245% at tt, slow and fast (27 C), trim
+       at worst 1.21, 0.98 and 0.93% over 10 samples. ``comparator_dc`` prints tin and
+       the unit's current in both modes. supply_current at tt: 64.0 uA.
+   * - R11
+     - medium
+     - At tt, target code 28, tmode drops after the first tclk edge of a search and
+       returns 1 us before the next. The comparator needs 4.2 us to wake, cmp still
+       reads low, bit 5 is kept and the search ends at code 32 (+5.0%) with done
+       high.
+     - A low tmode with done low clears the trial and the probe at once, without a
+       clock edge, because no edge need fall while tmode is low. The first edge
+       after any entry only loads bit 5, and the comparator has a whole period.
+     - The logic bench drops tmode 1 us after edge 1, 3 or 6 of a search and raises
+       it 1 us before the next, with a comparator model that reads low until 4.2 us
+       after tmode rises, and checks that the search ends on 28 with done high
+       (0 failures; the first cut's RTL ends on 32 and 29). The whole circuit at tt
+       with the same pattern (the function deck with tmode low from 11 to 19 us, run
+       once outside the benches) found code 28, error 0.244%.
+   * - R12
+     - low
+     - The slow and fast benches searched or trimmed at the corner's temperature
+       (noise found code 55 at slow and 6 at fast, against 40 and 14 at 27 C), so
+       every figure was taken at 20.0 uA. A chip trimmed at 27 C carries 17.2 uA at
+       -30 C and 22.7 uA at 85 C, which no document stated.
+     - Every bench that needs a code finds it at 27 C and 1.8 V, as the tester does,
+       and then simulates at its corner (``benches/dc_trim.script`` for compliance,
+       ripple, settle, idd, gm and the comparator records, the search transient at
+       27 C and 1.8 V for noise). Each prints the code and the corner's mean output
+       current.
+     - ``signoff sim`` of settle and noise: codes 28, 40 and 14, corner currents
+       20.05, 17.22 and 22.74 uA (-13.8% at slow and +14.0% at fast against the
+       current at 27 C). The datasheet that states the drift is not written yet.
+   * - R13
+     - low
+     - comparator_dc, comparator_step, startup and loop loaded their block with
+       stand-ins copied from an earlier array unit (cascode W 16 against 8, cascode
+       reference 4/1 and 60 kOhm against 2/1 and 72 kOhm) and a single W 60 mirror
+       device, which was 13 to 16% weaker than twenty 3/8 units. The threshold and
+       decision-time records belonged to that older design.
+     - The comparator decks run the real core, DAC and array at the code trimmed at
+       27 C, sense the test current between the test unit and the comparator, and
+       step it with the DAC's own half-unit leg, with the pad halfway between the two
+       test currents. startup and loop load the DAC with the real array.
+     - ``make comparator`` at tt, slow and fast: threshold error -0.009,
+       +0.034 and -0.046%; decision time up and down 3.46 and 3.60, 4.46 and 3.37,
+       2.88 and 3.66 us for steps of 0.30, 0.27 and 0.37%; pad movement 4.8, 4.2 and
+       5.1 mV. The stand-in records were +0.014, +0.057 and -0.061%, and 2.08 and
+       2.22, 1.89 and 1.81, 2.18 and 2.78 us for steps of 0.5%. startup settles in 4.47, 1.93
+       and 5.39 us and the loop's peak gain is 0.518, 0.506 and 0.533.
+   * - R14
+     - medium
+     - The kit's res_xhigh_po body is a behavioural resistor, which ngspice treats as
+       noiseless, so the noise row left out R_f's thermal noise (about 0.24 nA at tt
+       from a plain-resistor swap).
+     - The noise bench measures R_f at its corner on a separate copy of its
+       segments, read from the array's netlist, sets a plain resistor to that value,
+       and shorts it by a 0 V source whose current a CCCS copies between vgm and vgf,
+       with no DC effect. It prints the worst output with and without it, and the row
+       takes the figure with it.
+     - Noise row, ``signoff sim`` at tt, slow and fast: 5.052, 4.365 and 5.824 nA
+       without R_f's noise, 5.058, 4.369 and 5.832 nA with it (R_f 25.8, 29.7 and
+       21.9 MOhm). ``tests/test_fqbench.py`` covers the segment reader and the
+       noise readings.

@@ -15,15 +15,21 @@ module fq_trim_sar (
 
   logic [5:0] trial;
   logic [5:0] probe;            // bit under test, one-hot; zero before the start
+  logic       restart;
+
+  // RESTART
+  // Test mode left before done clears the search at once, without a clock, because the
+  // tester can drop and raise tmode between two tclk edges. The first edge after any
+  // entry then only loads bit 5, and the powered-down comparator has a period to wake up.
+  assign restart = !trst_n || (!tmode && !done);
 
   // SEARCH
   // cmp is sampled without a synchroniser: it has had a whole tclk period to
   // settle since the last DAC change, and a second stage would cost a period per bit.
-  always_ff @(posedge tclk or negedge trst_n) begin
-    if (!trst_n) begin
+  always_ff @(posedge tclk or posedge restart) begin
+    if (restart) begin
       trial <= '0;
       probe <= '0;
-      done  <= 1'b0;
     end else if (tmode && !done) begin
       if (probe == '0) begin
         trial <= 6'b100000;
@@ -31,14 +37,23 @@ module fq_trim_sar (
       end else begin
         trial <= (cmp ? (trial & ~probe) : trial) | (probe >> 1);
         probe <= probe >> 1;
-        done  <= probe[0];
       end
     end
   end
 
+  always_ff @(posedge tclk or negedge trst_n) begin
+    if (!trst_n)
+      done <= 1'b0;
+    else if (tmode && !done && probe != '0)
+      done <= probe[0];
+  end
+
   // CODE MUX
+  // The half-unit leg turns on as soon as the search is done, while the tester still holds
+  // settle high, so leaving test mode does not move the master and the gate line needs no
+  // second settle.
   assign code     = tmode ? trial : code_in;
-  assign round    = !tmode;
+  assign round    = !tmode || done;
   assign code_out = trial;
 
 endmodule

@@ -1,17 +1,35 @@
 * UNIT CELL
-* Master, test unit, sinks and dummies all use this cell. Each finger is its own instance so that
-* mismatch is drawn per finger and the layout can split them about the common centroid.
+* Master, test unit and sinks all use this cell. Each finger and each resistor strip is its own
+* instance, as drawn, so that mismatch is drawn per device and the fingers can sit about the
+* common centroid.
 .subckt fq_array_unit d g cas vss
 XMC d cas x vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 13 at 20 uA (table, L = 1), narrow for a small out capacitance at 40 MHz
 XMB0 x g s0 vss sky130_fd_pr__nfet_01v8 w=15.5 l=6.5 ad=4.5 as=4.5 pd=31.58 ps=31.58 ; gm/ID 10 at 10 uA (table, between L = 4 and 8), 100 um2 a finger for matching
 XMB1 x g s1 vss sky130_fd_pr__nfet_01v8 w=15.5 l=6.5 ad=4.5 as=4.5 pd=31.58 ps=31.58 ; second finger of the same
-XRS0 s0 vss vss sky130_fd_pr__res_high_po w=2.2 l=66.5 ; 10 kOhm, 0.1 V at 10 uA so gm Rs is near 1, 146 um2 for matching
-XRS1 s1 vss vss sky130_fd_pr__res_high_po w=2.2 l=66.5 ; second finger of the same
+* Each finger's source resistor is three strips in series, joined by li at alternate ends.
+* W = 2.3 (from 2.2) keeps the unit's resistor area above 300 um2 in three strips of equal
+* length: 155 um2 a finger, 310 um2 a unit.
+XRS0A s0 s0a vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; 3.35 kOhm a strip, 10.05 kOhm a finger, 0.1 V at 10 uA so gm Rs is near 1
+XRS0B s0a s0b vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as XRS0A
+XRS0C s0b vss vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as XRS0A
+XRS1A s1 s1a vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; second finger, as XRS0A
+XRS1B s1a s1b vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as XRS0A
+XRS1C s1b vss vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as XRS0A
 .ends fq_array_unit
+
+* END DUMMY
+* One bottom finger and its three resistor strips at each end of the finger row, all on vss.
+.subckt fq_array_dummy vss
+XMB vss vss vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=6.5 ad=4.5 as=4.5 pd=31.58 ps=31.58 ; as a unit finger
+XRA vss ra vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as a unit strip
+XRB ra rb vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as a unit strip
+XRC rb vss vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as a unit strip
+.ends fq_array_dummy
 
 .subckt fq_array vdd vss en settle iin icas out0 out1 out2 out3 out4 out5 out6 out7 tout
 
 * MASTER
+RIN iin vgm sky130_fd_pr__res_generic_m1 w=0.5 l=3 ; the drawn met1 piece from the iin pin, marked as a resistor so that vgm keeps its own name
 * Wide-swing connection: the bottom gates sit on the cascode drain, node vgm.
 XUM vgm vgm vcas vss fq_array_unit
 
@@ -27,21 +45,32 @@ XU7 out7 vgf vcas vss fq_array_unit
 XUT tout vgf vcas vss fq_array_unit
 
 * DUMMIES
-XDL vss vss vss vss fq_array_unit
-XDR vss vss vss vss fq_array_unit
+XDL vss fq_array_dummy
+XDR vss fq_array_dummy
 
 * GATE LINE FILTER
-* res_xhigh_po has no noise and no temperature coefficient in ngspice. Its noise was checked with
-* a plain resistor of equal value in its place (0.2 nA at the output, 27 C).
-XRF vgm vgf vss sky130_fd_pr__res_xhigh_po w=0.35 l=3500 ; 10,000 squares, 25.8 MOhm, corner 108 to 154 Hz with C_f
-XCF0 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=35 l=20 ad=10.15 as=10.15 pd=70.58 ps=70.58 ; MOS capacitor, 700 um2, an eighth of 41 pF at the operating point
-XCF1 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=35 l=20 ad=10.15 as=10.15 pd=70.58 ps=70.58 ; as XCF0
-XCF2 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=35 l=20 ad=10.15 as=10.15 pd=70.58 ps=70.58 ; as XCF0
-XCF3 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=35 l=20 ad=10.15 as=10.15 pd=70.58 ps=70.58 ; as XCF0
-XCF4 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=35 l=20 ad=10.15 as=10.15 pd=70.58 ps=70.58 ; as XCF0
-XCF5 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=35 l=20 ad=10.15 as=10.15 pd=70.58 ps=70.58 ; as XCF0
-XCF6 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=35 l=20 ad=10.15 as=10.15 pd=70.58 ps=70.58 ; as XCF0
-XCF7 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=35 l=20 ad=10.15 as=10.15 pd=70.58 ps=70.58 ; as XCF0
+* R_f is drawn as one serpentine of 50 strips of 69.185 um joined by poly bends, so that Magic
+* extracts one device. Every extra res_xhigh_po instance slows the whole-circuit transients,
+* because the kit's model is behavioural. Magic extracts a 0.35 um strip as the fixed-width
+* res_xhigh_po_0p35 and counts each bend as one strip pitch (0.83 um) of length. The device
+* makes no noise in ngspice, and the noise benches add R_f's thermal noise themselves.
+XRF vgm vgf vss sky130_fd_pr__res_xhigh_po_0p35 l=3499.92 ; Magic's l for the serpentine, 10,000 squares, 25.8 MOhm, corner 108 to 154 Hz with C_f
+XCF0 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; MOS capacitor, 350 um2, a sixteenth of 41 pF at the operating point; W = 17.5 keeps every point within reach of a substrate tie
+XCF1 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF2 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF3 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF4 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF5 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF6 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF7 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF8 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF9 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF10 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF11 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF12 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF13 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF14 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF15 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
 
 * BYPASS SWITCH
 * Low-threshold devices, because at ss, -30 C and 1.62 V a standard nfet_01v8 would be near
@@ -70,22 +99,16 @@ XPD vgm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * stack, so the cascode sources sit near icas x R_b. icas is lowest at slow, where the outputs
 * also sit lowest, so the cascodes keep their headroom there.
 XMCR icas icas ncs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; W/4 of XMC at 5 uA, same body bias as the cascodes
-XRB ncs vss vss sky130_fd_pr__res_high_po w=1 l=220 ; 72 kOhm, 0.36 V at 5 uA
-XRC icas vcas vss sky130_fd_pr__res_high_po w=0.35 l=150 ; 150 kOhm, corner near 0.5 MHz so the line settles with vgf
+* R_b and R_c are drawn as straight strips in series.
+XRB1 ncs nb1 vss sky130_fd_pr__res_high_po w=1 l=43 ; R_b, five strips of 14.3 kOhm for 72 kOhm, 0.36 V at 5 uA
+XRB2 nb1 nb2 vss sky130_fd_pr__res_high_po w=1 l=43 ; as XRB1
+XRB3 nb2 nb3 vss sky130_fd_pr__res_high_po w=1 l=43 ; as XRB1
+XRB4 nb3 nb4 vss sky130_fd_pr__res_high_po w=1 l=43 ; as XRB1
+XRB5 nb4 vss vss sky130_fd_pr__res_high_po w=1 l=43 ; as XRB1
+XRC1 icas nc1 vss sky130_fd_pr__res_high_po w=0.5 l=55.2 ; R_c, four strips of 37.5 kOhm for 150 kOhm, corner near 0.5 MHz so the line settles with vgf
+XRC2 nc1 nc2 vss sky130_fd_pr__res_high_po w=0.5 l=55.2 ; as XRC1
+XRC3 nc2 nc3 vss sky130_fd_pr__res_high_po w=0.5 l=55.2 ; as XRC1
+XRC4 nc3 vcas vss sky130_fd_pr__res_high_po w=0.5 l=55.2 ; as XRC1
 XCC vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; MOS capacitor, about 1.5 pF, holds the cascode gates against drain coupling
-
-* ESTIMATED WIRE LOADS
-RWIN iin vgm sky130_fd_pr__res_generic_m1 w=1 l=50 ; route from the iin pin to the master
-CWGF vgf vss 50f
-CWCAS vcas vss 40f
-CWO0 out0 vss 20f
-CWO1 out1 vss 20f
-CWO2 out2 vss 20f
-CWO3 out3 vss 20f
-CWO4 out4 vss 20f
-CWO5 out5 vss 20f
-CWO6 out6 vss 20f
-CWO7 out7 vss 20f
-CWOT tout vss 20f
 
 .ends fq_array

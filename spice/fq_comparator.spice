@@ -11,6 +11,13 @@ XGSN tin tmode mirror vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XGSP tin tmodeb mirror vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; conducts at the fast corner, long for low leakage at 85 C
 XGPU mirror tmode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off-state leakage well under 1 nA
 
+* NORMAL-MODE LOAD OF THE TEST UNIT
+* Outside test mode tin is steered to a diode of its own, so the test unit stays saturated at
+* its own current in both modes and leaving test mode puts no charge on vgf. tin sits within
+* about 0.1 V of its test-mode level, which keeps the switch-over quiet.
+XPKS park tmode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; on when tmode is low, standard device for low leakage into tin in test mode
+XPKD tin tin park vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; carries the test unit's 20 uA in normal mode
+
 * DIODE AND COPY
 XMD dmid mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=20 ad=116 as=116 pd=800.58 ps=800.58 ; gm/ID 8.6 (table, L = 8 scaled), 8000 um2 for 0.15% a pair
 XMDC tin casc dmid vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; gm/ID 14 (table, L = 1), Vdsat 0.14 V leaves room at the fast corner

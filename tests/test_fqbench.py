@@ -116,3 +116,144 @@ def test_search_deck_windows_follow_the_supply_steps():
     assert starts == sorted(starts)
     assert "126u 1.62" in deck and "151u 1.98" in deck
     assert "tran 50n 175u" in deck
+
+
+def test_search_deck_drops_settle_with_tmode():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    deck, _ = fqbench.search_deck(env, "fixture.spice", 1.8)
+    settle = next(line for line in deck.splitlines() if line.startswith("Vsettle"))
+    tmode = next(line for line in deck.splitlines() if line.startswith("Vtmode"))
+    load = next(line for line in deck.splitlines() if line.startswith("Vload_code"))
+    assert "100u 1.8 100.002u 0" in settle
+    assert "100u 1.8 100.002u 0" in tmode
+    assert "110u" not in settle
+    assert "99.002u 1.8" in load
+
+
+def test_search_deck_temperature():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    deck, _ = fqbench.search_deck(env, "fixture.spice", 1.8, temp=27)
+    lines = deck.splitlines()
+    assert lines.index("option temp=27") < next(k for k, line in enumerate(lines)
+                                                  if line.startswith("tran "))
+    deck, _ = fqbench.search_deck(env, "fixture.spice", 1.8)
+    assert "option temp" not in deck
+
+
+# FILTER RESISTOR
+ARRAY = """* test array
+.subckt other vgm vgf vss
+XRX vgm vgf vss sky130_fd_pr__res_xhigh_po w=0.35 l=1
+.ends other
+.subckt fq_array vdd vss iin vgm
+XRB ncs vss vss sky130_fd_pr__res_high_po w=1 l=220
+XRF2 n2 vgf vss sky130_fd_pr__res_xhigh_po_0p35
++ l=1200 ; last segment
+XRF0 vgm n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1200 $ first segment
+* XRF9 vgm vgf vss sky130_fd_pr__res_xhigh_po_0p35 l=5
+XRF1 n2 n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=1100
+XCF vss vgf vss vss sky130_fd_pr__nfet_01v8 w=35 l=20
+.ends fq_array
+"""
+
+
+def test_filter_resistor_follows_the_chain():
+    segments = fqbench.filter_resistor(ARRAY)
+    assert [segment[0] for segment in segments] == ["XRF0", "XRF1", "XRF2"]
+    assert segments[2][4] == "sky130_fd_pr__res_xhigh_po_0p35 l=1200"
+    assert all(segment[3] == "vss" for segment in segments)
+
+
+def test_filter_resistor_single_segment():
+    text = ".subckt fq_array vgm vgf vss\nXRF vgm vgf vss sky130_fd_pr__res_xhigh_po w=0.35 l=3500\n.ends\n"
+    assert fqbench.filter_resistor(text) == [
+        ("XRF", "vgm", "vgf", "vss", "sky130_fd_pr__res_xhigh_po w=0.35 l=3500")]
+
+
+def test_filter_resistor_copy_maps_the_ends():
+    copy = fqbench.filter_resistor_copy(fqbench.filter_resistor(ARRAY)).splitlines()
+    assert copy[0] == ".subckt fq_rf_copy a b sub"
+    assert copy[1] == "XRF0 a n1 sub sky130_fd_pr__res_xhigh_po_0p35 l=1200"
+    assert copy[3].startswith("XRF2 n2 b sub ")
+    assert copy[-1] == ".ends fq_rf_copy"
+
+
+def test_filter_resistor_branch_fails():
+    text = ARRAY.replace("XCF vss", "XRF3 vgm n9 vss sky130_fd_pr__res_xhigh_po_0p35 l=5\nXCF vss")
+    with pytest.raises(fqbench.BenchError):
+        fqbench.filter_resistor(text)
+
+
+def test_filter_resistor_broken_chain_fails():
+    with pytest.raises(fqbench.BenchError):
+        fqbench.filter_resistor(ARRAY.replace("XRF1 n2 n1", "XRF1 n3 n1"))
+
+
+def test_filter_resistor_missing_cell_fails():
+    with pytest.raises(fqbench.BenchError):
+        fqbench.filter_resistor(ARRAY.replace("fq_array", "fq_other"))
+    with pytest.raises(fqbench.BenchError):
+        fqbench.filter_resistor("+ l=5\n.subckt fq_array vgm vgf vss\n.ends\n")
+
+
+# NOISE DECK AND READINGS
+def test_noise_deck_adds_r_f_after_the_kit_only_runs():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    segments = fqbench.filter_resistor(ARRAY)
+    lines = fqbench.noise_deck(env, "fixture.spice", 28, segments).splitlines()
+    assert "Frf_noise xdut.xbias.xarray.vgm xdut.xbias.xarray.vgf Vrf_noise 0" in lines
+    assert "Vrf_noise rf_noise 0 0" in lines
+    kit = max(k for k, line in enumerate(lines) if line.startswith('echo "noise_kit_'))
+    gain = lines.index("alter frf_noise gain = 1")
+    value = lines.index("alter rrf_noise = $rf_value")
+    first = min(k for k, line in enumerate(lines) if line.startswith('echo "noise_0'))
+    assert kit < value < gain < first
+    assert sum(line.startswith("noise v(sense") for line in lines) == 16
+    assert ".param code = 28" in lines
+
+
+def noise_run(kit=None, total=None):
+    figures = {"vgm_normal": 0.84, "vgf_normal": 0.84, "rf_ohm": 25.8e6}
+    figures.update({f"i_normal_{k}": 20.0 for k in range(8)})
+    figures.update({f"noise_kit_{k}": (kit or {}).get(k, 5.0) for k in range(8)})
+    figures.update({f"noise_{k}": (total or {}).get(k, 5.01) for k in range(8)})
+    return figures
+
+
+def test_noise_figures_known_answer():
+    result = fqbench.noise_figures(noise_run({3: 5.5}, {3: 5.6}), 1.8)
+    assert result["kit_na"] == pytest.approx(5.5)
+    assert result["total_na"] == pytest.approx(5.6)
+    assert result["filter_ohm"] == pytest.approx(25.8e6)
+
+
+def test_noise_figures_worst_in_either_order():
+    assert fqbench.noise_figures(noise_run({0: 6.0}, {0: 6.2, 7: 6.1}), 1.8)["total_na"] == 6.2
+    assert fqbench.noise_figures(noise_run({7: 6.0}, {0: 6.1, 7: 6.2}), 1.8)["total_na"] == 6.2
+    assert fqbench.noise_figures(noise_run({0: 6.0, 7: 5.2}, {0: 6.1, 7: 5.3}), 1.8)["kit_na"] == 6.0
+    assert fqbench.noise_figures(noise_run({0: 5.2, 7: 6.0}, {0: 5.3, 7: 6.1}), 1.8)["kit_na"] == 6.0
+
+
+def test_noise_figures_quieter_with_r_f_fails():
+    with pytest.raises(fqbench.BenchError):
+        fqbench.noise_figures(noise_run({2: 5.2}, {2: 5.1}), 1.8)
+
+
+def test_noise_figures_missing_or_garbled_fails():
+    figures = noise_run()
+    del figures["noise_kit_5"]
+    with pytest.raises(fqbench.BenchError):
+        fqbench.noise_figures(figures, 1.8)
+    figures = noise_run()
+    figures["rf_ohm"] = -25.8e6
+    with pytest.raises(fqbench.BenchError):
+        fqbench.noise_figures(figures, 1.8)
+    figures = noise_run()
+    figures["noise_3"] = 0.0
+    figures["noise_kit_3"] = 0.0
+    with pytest.raises(fqbench.BenchError):
+        fqbench.noise_figures(figures, 1.8)
+    figures = noise_run()
+    figures["vgf_normal"] = 0.8420
+    with pytest.raises(fqbench.BenchError):
+        fqbench.noise_figures(figures, 1.8)

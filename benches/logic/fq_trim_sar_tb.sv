@@ -22,8 +22,14 @@ module fq_trim_sar_tb;
   fq_trim_sar dut (.*);
 
   // COMPARATOR MODEL
-  // The test copy carries the code plus half a step when the rounding leg is on.
-  always_comb cmp = (real'(code) + (round ? 0.5 : 0.0)) > threshold;
+  // The test copy carries the code plus half a step when the rounding leg is on. The
+  // comparator is powered down outside test mode, where it holds cmp low, and reads
+  // correctly only WAKE after tmode rises. The inertial rise delay drops a shorter pulse.
+  localparam real WAKE = 4200.0;
+  logic awake;
+
+  assign #(WAKE, 0) awake = tmode;
+  always_comb cmp = awake && ((real'(code) + (round ? 0.5 : 0.0)) > threshold);
 
   always #(PERIOD / 2) tclk = !tclk;
 
@@ -43,7 +49,14 @@ module fq_trim_sar_tb;
       trst_n = 1'b1;
       tmode = 1'b1;
     end
-    repeat (7) @(negedge tclk) check_known("during the search");
+    // The rounding leg stays off until done, then turns on while still in test mode.
+    repeat (7) @(negedge tclk) begin
+      check_known("during the search");
+      if (round !== done) begin
+        failures++;
+        $display("threshold %0.2f: round=%b with done=%b in test mode", target, round, done);
+      end
+    end
     if (!done) begin
       failures++;
       $display("threshold %0.2f: done low after seven periods", target);
@@ -59,6 +72,7 @@ module fq_trim_sar_tb;
 
   logic [5:0] result;
   real        fractions[3] = '{0.1, 0.5, 0.9};  // places of the threshold inside a step
+  int         drop_edges[3] = '{1, 3, 6};        // edges of a search after which tmode falls
 
   // RESET
   initial begin
@@ -108,6 +122,30 @@ module fq_trim_sar_tb;
       $display("test mode again without reset: code=%0d done=%b", code, done);
     end
     tmode = 1'b0;
+
+    // TEST MODE LEFT DURING A SEARCH
+    // tmode falls 1 us after an edge and returns 1 us before the next, so no edge sees it
+    // low. The search must start over and still end on the right code.
+    foreach (drop_edges[index]) begin
+      threshold = 28.5;
+      @(negedge tclk) trst_n = 1'b0;
+      @(negedge tclk) begin
+        trst_n = 1'b1;
+        tmode = 1'b1;
+      end
+      repeat (drop_edges[index]) @(posedge tclk);
+      #(PERIOD / 10) tmode = 1'b0;
+      #(PERIOD * 8 / 10) tmode = 1'b1;
+      repeat (7) @(negedge tclk) check_known("after a return to test mode");
+      if (!done || code_out !== 6'd28) begin
+        failures++;
+        $display("tmode left after edge %0d: found %0d with done=%b, expected 28",
+                 drop_edges[index], code_out, done);
+      end
+      tmode = 1'b0;
+      code_in = code_out;
+      @(negedge tclk);
+    end
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
