@@ -24,7 +24,7 @@ main: logic layout
 
 # COMPARATOR RECORDS
 # One run folder a bench and corner, because each run empties its folder.
-comparator: logic
+comparator: logic layout
 	for corner in tt slow fast; do \
 	  for bench in comparator_step comparator_dc; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --out $(BUILD)/comparator/$$bench-$$corner \
@@ -85,7 +85,7 @@ MISMATCH_SAMPLES := 50
 
 .PHONY: crossed mismatch
 
-crossed: logic
+crossed: logic layout
 	signoff validate $(CROSSED_CONFIG)
 	mkdir -p $(BUILD)/crossed
 	{ date -u; git rev-parse HEAD; git status --short; } > $(BUILD)/crossed/tree.txt
@@ -102,7 +102,7 @@ crossed: logic
 	test -z "$$unmeasured" || { echo "crossed: rows not measured at$$unmeasured"; exit 1; }; \
 	exit $$summarised
 
-mismatch: logic
+mismatch: logic layout
 	mkdir -p $(BUILD)
 	{ date -u; git rev-parse HEAD; git status --short; } > $(BUILD)/mismatch.tree
 	signoff sim $(CONFIG) trim --corner fast --samples $(MISMATCH_SAMPLES) -j 2 \

@@ -199,3 +199,91 @@ working netlist at the time of the run, and name the run that made them.
        without R_f's noise, 5.058, 4.369 and 5.832 nA with it (R_f 25.8, 29.7 and
        21.9 MOhm). ``tests/test_fqbench.py`` covers the segment reader and the
        noise readings.
+
+Review of the changed plan
+--------------------------
+
+The repairs above changed the plan in four places: the rounding leg turns on at done,
+the search is cleared without a clock on any entry into test mode, the test unit has
+a diode of its own in normal mode, and the array is drawn (one serpentine R_f, C_f in
+four rows, three source-resistor strips a finger, one row of 22 columns with each
+unit's two fingers mirrored about its centre). One reviewer who had no part in the
+design read the specification, the plan and a description of these changes, and
+worked cases by hand, from the kit's model files and with a small behavioural model
+of the search. Nothing was simulated for the review. It reported six findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 24 34
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - high (reported)
+     - Read as a pfet_01v8 switch between the diode and tin, the switch's source
+       would sit one low-threshold diode drop below vdd, and at ss, -30 C and 1.62 V
+       it would pass 40 to 170 nA instead of 20 uA. The test unit would leave
+       saturation and the fault of R10 would return.
+     - None needed. The switch (XPKS) already sits between vdd and the diode's
+       source, with its gate driven from tmode, so its Vsg is the full supply. The
+       description given for the review did not say which side it was on.
+     - settle_tmode_exit at tt, slow and fast (0 us), and ``comparator_dc``, which
+       prints tin and the unit's current in both modes.
+   * - R16
+     - medium
+     - With settle low during the search, each trial reaches vgf through
+       R_f C_f (about 1 ms), and the behavioural model ends at code 48 instead of 28
+       (+25%). If settle falls on the edge that raises done, the half-unit step has
+       not passed the bypass and every output is off by up to 0.81% for about 1.8 ms.
+     - The tester holds settle high from the entry into test mode until it drops
+       settle together with tmode, at least 5 us (half a tclk period) after done
+       rises. The README's trim sequence states it.
+     - The function and trim benches hold settle high through the search and drop it
+       with tmode 10 us and 5 us after done.
+   * - R17
+     - low
+     - Trim, leave test mode, then enter it again without a trst_n pulse. No search
+       runs, because done is already high, and the DAC keeps the old code with the
+       rounding leg on.
+     - Kept as designed, because the result must survive the exit for the chip's
+       configuration register. A new search starts with a trst_n pulse, which the
+       trim sequence states.
+     - The logic bench's case of a second entry without reset checks that the result
+       and done are kept.
+   * - R18
+     - low
+     - tmode rising, or trst_n released, within the flops' recovery time before a
+       tclk edge (0.19 to 0.54 ns for the kit's dfrtp_1 at the fast corner) can
+       resolve the trial and probe flops differently, and the result can be 32 codes
+       low with done high. tmode falling within clock-to-output of the edge that sets
+       done clears the trial.
+     - The tester changes tmode and trst_n at least 100 ns away from a rising tclk
+       edge, which the trim sequence states. The logic is not changed.
+     - Not covered by a bench. The function bench changes tmode and trst_n 5 to 8 us
+       away from a rising edge; its drop of tmode coincides with an edge after done,
+       where the clear is held off by done.
+   * - R19
+     - low
+     - The kit's res_high_po body mismatch is 3.55% um, not the plan's 2.06% um, so a
+       unit pair comes to about 0.22 to 0.24% sigma against the 0.2% target, and the
+       trim sum to about 2.8% of the 3% row.
+     - None in the circuit. The trim row's fixed-seed samples carry the kit's own
+       mismatch.
+     - The trim row with 10 samples at each corner, and ``make mismatch`` with 50
+       samples at the fast corner (doc/corners.rst).
+   * - R20
+     - low
+     - The row of units cancels linear gradients only. The 200 uA of the ten units
+       returns along the vss rail, whose drop curves the same way from either feed.
+       With the 1.4 um met1 rail as first drawn, the middle sinks sat about 0.5 mV
+       above the test unit, an offset near 0.2% that no bench sees, because the
+       extraction is of capacitance only.
+     - The rail is widened to 7.4 um of met1 and doubled by a 7.2 um met2 strap with
+       via1 rows along its length, which brings the estimate below 0.05 mV (0.02%).
+       The test unit stays at the ends of the row next to the master.
+     - Hand estimate only. Magic's resistance extraction of the array crashed
+       (``signoff sim`` with parasitics = "rc", exit -11), so no bench sees the rail's
+       resistance.

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the first cut: what failed, the cause,
-and the fix. All were seen on the schematic with the kit's models.
+Each entry is a failure met while designing: what failed, the cause, and the fix.
+They were seen on the schematic with the kit's models, except those of the array
+layout, which were seen in signoff's DRC, LVS and extracted runs.
 
 Core and DAC
 ------------
@@ -56,6 +57,44 @@ Array
   across R_f at the slow corner. The leakage operating point is taken with
   gmin = 1e-15.
 
+Array layout
+------------
+
+These were met while drawing fq_array and bringing it through signoff's DRC, LVS and
+extraction.
+
+- **vgm lost its name.** With the estimated wire resistor gone, iin and vgm became
+  one net named iin, and the benches could no longer probe vgm. The route from the
+  iin pin is a drawn met1 piece with the metal-resistor marker (res_generic_m1,
+  w 0.5, l 3).
+- **Contact cuts off the grid.** Rows of licon and mcon started off the 5 nm grid and
+  each edge was snapped on its own, which gave 0.165 um cuts and spacing errors on
+  one tap row. Every row of cuts now starts on the grid.
+- **Latch-up rule LU.2, 76 errors in Magic.** The fingers, the cascodes, the cascode
+  reference and the 35 um rows of C_f lay more than 15 um from a substrate tie. Ties
+  now run between the finger columns, over the cascodes and beside the reference,
+  and C_f is sixteen 17.5/20 devices in four rows with ties between them.
+- **R_f 29% high.** R_f was first sized with the kit's ngspice model set, where the
+  fixed-width res_xhigh_po_0p35 gives 5.7 MOhm/mm. signoff simulates with the
+  combined model set, where the same device gives 7.37 MOhm/mm. It was redrawn for
+  10,000 squares.
+- **Fifty resistors slowed every transient.** R_f drawn as 50 straight strips joined
+  by li extracted as 50 res_xhigh_po devices, each a voltage-dependent behavioural
+  resistor, and the function bench at tt took 4 min 15 s of CPU against 2 min 20 s on
+  the schematic. A schematic split into the same 50 pieces took 3 min 40 s, so the
+  pieces, not the wiring capacitance, were the cost. R_f is now one serpentine with
+  poly bends, which Magic extracts as one device, and the extracted run takes 2 min 5 s.
+- **Serpentine length.** Magic counts each bend of the serpentine as one strip pitch,
+  so 50 strips of 70 um extracted as l = 3540.7, 1.2% long and outside LVS's size
+  tolerance. The strips are 69.185 um, and the schematic carries Magic's l = 3499.92.
+- **vgf coupled to vgm.** The bypass switch's vgm and vgf straps ran side by side for
+  14 um and gave 4.0 fF between the two ends of R_f. Jogging them apart brought it to
+  2.8 fF (3.05 fF with the final C_f), about 1e-4 of C_f.
+- **Bench crash under a layout fault.** With LVS failing, only labelled nets keep their
+  names, and v(xarray.vcas) no longer existed. vcas is labelled on metal too.
+- **String compare in a bench loop.** ngspice's ``if $case = with`` compares vectors,
+  not strings, so the array noise bench loops over numbered cases.
+
 Comparator
 ----------
 
@@ -92,3 +131,29 @@ Benches
   a 100 ns time unit and precision, which is no finer than the largest step that the
   function (50 ns) and trim (100 ns) transients can take back, and the tester's
   100 kHz clock loses nothing by it.
+
+Test mode and trim benches
+--------------------------
+
+- **The test unit fell out of saturation on leaving test mode.** With the comparator
+  powered down, tin floated to 0 V and the test unit pulled charge from vgf (finding
+  R10). Outside test mode tin now runs into a pfet_01v8_lvt diode of its own. A first
+  diode of W = 10 left tin 0.11 V below its test-mode level, and W = 30 brings it
+  within 0.03 V at every corner.
+- **Filter check failed after the exit.** Once the function and trim benches dropped
+  settle together with tmode, the rounding leg's half-unit step reached vgf only
+  through R_f C_f, and vgf sat 1.32 mV below vgm 50 us later. The rounding leg now
+  turns on when the search is done, while settle is still high.
+- **Temperature option ignored in a sourced script.** ``option temp`` inside a
+  script sourced by the deck was silently not applied, and a substituted value came
+  back as a string that stopped ``reset``. The trim script sets the temperature with
+  ``set temp``.
+- **Supply-current bench trimmed to code 63.** en had no dc value, so the core was off
+  at the trim's operating points and every trial read below target. en and settle
+  now have dc values.
+- **Comparator transfer took over a second a point.** Every point of the fine sweep
+  needed dynamic gmin stepping, most likely at the abs() kink of R_f's body at 0 V.
+  The fine sweep spans 15 nA either side of the threshold.
+- **Decks run outside signoff stopped at the slow corner.** The core's 0.42/20 pfet
+  stopped ngspice on a fatal BSIM parameter check (Pclm) at ss and -30 C. signoff's
+  own .spiceinit sets ng_nomodcheck, so design runs outside it must set the same.

@@ -236,6 +236,7 @@ SOURCE_W, SOURCE_L = 2.3, 22.5
 STRIP_OFFSETS = (0.3, 3.55, 6.8)   # c, b, a strips of one column
 
 RAIL_TOP = 1.4
+STRAP_LOW = -6.0
 RES_BODY = 4.58
 FINGER_Y = 30.4
 T_VSS_LOW, T_VGF, T_VSS_HIGH, T_VGM = 47.2, 48.0, 48.8, 49.6
@@ -274,6 +275,18 @@ def draw_array(canvas):
     # SUBSTRATE RAIL
     c.box(MET1, -22.5, 0.0, RF_X - 2.0, RAIL_TOP)
     c.tap(-22.0, 0.45, RF_X - 2.5, 0.95)
+
+    # RAIL STRAP
+    # The units return 200 uA along the rail. Alone, the 1.4 um met1 rail would sit about
+    # 0.5 mV higher under the middle columns than under the end ones, which is 0.2% between
+    # the test unit and the middle sinks, so it is widened and doubled in met2.
+    c.box(MET1, -22.5, STRAP_LOW, RF_X - 7.0, 0.0)
+    c.box(MET2, -22.5, STRAP_LOW, RF_X - 7.0, RAIL_TOP - 0.2)
+    for row in range(7):
+        y = STRAP_LOW + 0.5 + row
+        for column in range(int(RF_X - 7.5 + 22.0)):
+            x = -22.0 + column
+            c.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     # SOURCE RESISTORS
     c.resistor_marks(column_x(0) + STRIP_OFFSETS[0], RES_BODY - 2.08,
