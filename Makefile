@@ -84,16 +84,14 @@ CROSSED_CORNERS := sf_1v62_cold sf_1v62_hot sf_1v98_cold sf_1v98_hot \
 MISMATCH_SAMPLES := 50
 
 .PHONY: crossed mismatch
+.PRECIOUS: $(BUILD)/crossed/%.log
 
-crossed: logic layout
-	signoff validate $(CROSSED_CONFIG)
-	mkdir -p $(BUILD)/crossed
-	{ date -u; git rev-parse HEAD; git status --short; } > $(BUILD)/crossed/tree.txt
+# Crossings are separate targets, so `make -j 4 crossed` runs four at once.
+CROSSED_RUNS := $(CROSSED_CORNERS:%=$(BUILD)/crossed/%.log)
+
+crossed: $(CROSSED_RUNS)
 	unmeasured=""; \
 	for corner in $(CROSSED_CORNERS); do \
-	  signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $$corner -j 2 \
-	    --out $(BUILD)/crossed/$$corner > $(BUILD)/crossed/$$corner.log 2>&1; \
-	  cat $(BUILD)/crossed/$$corner.log; \
 	  table=$(BUILD)/crossed/$$corner/spec/table.md; \
 	  if ! test -f $$table || grep -q "| not measured" $$table; then unmeasured="$$unmeasured $$corner"; fi; \
 	done; \
@@ -101,6 +99,17 @@ crossed: logic layout
 	  > $(BUILD)/crossed/summary.csv; summarised=$$?; \
 	test -z "$$unmeasured" || { echo "crossed: rows not measured at$$unmeasured"; exit 1; }; \
 	exit $$summarised
+
+$(BUILD)/crossed/tree.txt: logic layout
+	signoff validate $(CROSSED_CONFIG)
+	mkdir -p $(BUILD)/crossed
+	{ date -u; git rev-parse HEAD; git status --short; } > $@
+
+# A missed row makes signoff exit 1 like a crash does, so the exit is not read here.
+$(BUILD)/crossed/%.log: $(BUILD)/crossed/tree.txt
+	-signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $* -j 2 \
+	  --out $(BUILD)/crossed/$* > $@ 2>&1
+	cat $@
 
 mismatch: logic layout
 	mkdir -p $(BUILD)

@@ -23,41 +23,89 @@ search clocked by the tester sets the DAC code.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads; no block is drawn
-yet. They come from `signoff run signoff/fraquil.toml` in CI on a clean clone
-(its table is `build/signoff/fraquil/spec/table.md`), and each was also made alone
-by `signoff sim signoff/fraquil.toml BENCH --corner C` with the same result. The
-corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V,
+The array (fq_array) is drawn, and every bench simulates its Magic extraction
+(capacitance only). The core, the DAC, the comparator and the logic's kit cells are
+simulated from their schematics with estimated wire loads. signoff therefore labels
+the rows of `signoff/fraquil.toml` "met on the schematic", since not every block has
+a layout. The figures below come from one `bash .ci/run` on a clean clone of commit
+837edc9 with a copy of the shared folder beside it, empty HOME and CI=true (tables
+`build/signoff/fraquil/spec/table.md` and `build/signoff/fq_array/spec/table.md`).
+The corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V,
 -30 C) and fast (ff, resistors and capacitors low, 1.98 V, 85 C). The trim and
 function rows run at 27 C at each corner, as the production trim does.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_typical: worst output error after the search, whole circuit | 3 % | 0.24 | | |
-| function: the same at each process and supply, 27 C | 3 % | 0.24 | 0.23 | 0.25 |
-| trim: worst output error at 1.62, 1.8 and 1.98 V after the search at 1.8 V, 10 mismatch samples | 3 % | 0.99 | 0.66 | 1.22 |
-| untrimmed spread at mid code, 10 mismatch samples (reported) | | 7.1 | 9.9 | 29.0 |
-| noise: worst sink, 1 kHz to 10 MHz, at the searched code | 10 nA rms | 5.06 | 4.48 | 5.79 |
-| compliance: output change from 0.5 to 1.3 V | 1 % | | 0.12 | |
-| ripple_1mhz: output change for 20 mV on the supply | 0.2 % | 0.017 | 0.026 | 0.016 |
-| settle_enable | 20 us | 5.5 | 6.7 | 6.2 |
-| settle_ramp_1us | 20 us | 5.5 | 6.6 | 6.1 |
+| function_typical: worst output error after the search, whole circuit | 3 % | 0.25 | | |
+| function: the same at each process and supply, 27 C | 3 % | 0.25 | 0.23 | 0.24 |
+| trim: worst output error at 1.62, 1.8 and 1.98 V after the search at 1.8 V, 10 mismatch samples | 3 % | 1.00 | 0.87 | 1.19 |
+| untrimmed spread at mid code, 10 mismatch samples (reported) | | 7.2 | 9.8 | 29.1 |
+| noise: worst sink, 1 kHz to 10 MHz, with R_f's own noise | 10 nA rms | 5.06 | 4.37 | 5.83 |
+| array_noise: the extracted array alone (`signoff/fq_array.toml`) | 10 nA rms | 5.03 | 4.44 | 5.57 |
+| compliance: output change from 0.5 to 1.3 V | 1 % | | 0.059 | |
+| ripple_1mhz: output change for 20 mV on the supply | 0.2 % | 0.0089 | 0.016 | 0.0053 |
+| settle_enable | 20 us | 5.5 | 6.6 | 6.1 |
+| settle_ramp_1us | 20 us | 5.5 | 6.5 | 6.1 |
 | settle_ramp_100us | 20 us | 0 | 0 | 0 |
-| supply_current: normal mode, outputs and comparator excluded | 160 uA | 44.0 | | |
-| startup: core after 1 us and 100 us ramps | 20 us | 4.4 | 2.0 | 5.3 |
+| settle_tmode_exit (own row): tmode and settle falling together | 20 us | 0 | 0 | 0 |
+| supply_current: normal mode, outputs and comparator excluded | 160 uA | 64.0 | | |
+| startup: core after 1 us and 100 us ramps | 20 us | 4.4 | 1.9 | 5.3 |
 | core_loop: peak loop gain | 1 | 0.52 | 0.51 | 0.53 |
 | logic_bench and logic_reset: failures and unknown outputs (Icarus) | 0 | 0 and 0 | | |
 | gm_temperature, stretch: replica gm from -30 to 85 C | 15 % | 7.4 | 8.3 | 6.1 |
-| ripple_40mhz, stretch | 1 % | 0.68 | 0.79 | 0.64 |
+| ripple_40mhz, stretch | 1 % | 0.24 | 0.36 | 0.17 |
 
-The noise figures leave out R_f's own thermal noise, because the kit's res_xhigh_po
-makes none in ngspice. A plain resistor of the same value in its place gave about
-0.24 nA at an output (a design run of the array alone at tt, schematic, not kept as a
-bench). The settle_ramp_100us row reads 0 because every output is already within 1% when
-the ramp ends. The search finds code 28 at tt, 40 at slow and 14 at fast (27 C). Not built yet,
-and listed in `signoff/pending`: the Python model and its noise agreement row, the
-array's layout (the noise and ripple rows are meant for the extracted array), the
-logic's flow through OpenROAD, the remaining planted faults and the datasheet.
+The noise row adds R_f's thermal noise explicitly, because the kit's res_xhigh_po
+makes none in ngspice. Without it the same runs read 5.06, 4.37 and 5.83 nA
+(a difference under 0.01 nA). The settle_ramp_100us and settle_tmode_exit rows read
+0 because every output is already within 1% when the ramp ends or test mode is left.
+`signoff run signoff/fq_array.toml` passes DRC (KLayout and Magic), LVS, extraction,
+array_noise and its planted fault. The whole run took 16 min 51 s and 93 CPU-minutes
+on 8 cores.
+
+The search finds code 28 at tt, 40 at slow and 14 at fast (27 C, 1.8 V). A chip
+trimmed at 27 C then carries 20.05 uA at tt, 17.22 uA at -30 C (slow, -13.8%) and
+22.74 uA at 85 C (fast, +14.0%), from the settle bench's operating points in the same
+CI run. The constant-gm core holds gm, not current, over temperature (gm_temperature
+above).
+
+Not built yet, and listed in `signoff/pending`: the Python model and its noise
+agreement row, the logic's flow through OpenROAD, the circuit fault that moves a
+model figure, and the datasheet.
+
+The comparator's records come from `make comparator` (tt, slow and fast, schematic
+array): threshold error -0.009, +0.034 and -0.046%, decision times of 2.9 to 4.5 us
+for half-unit steps of 0.27 to 0.37%, and pad movement under 5.1 mV. Crossed corners
+and a 50-sample mismatch run are kept in `doc/corners.rst`.
+
+## Array layout
+
+![fq_array](doc/fq_array.png)
+
+`layout/fq_array.py` draws the array with gdstk: 44,963 um2 (signoff's
+fq_array.area_um2). The master, the test unit and the eight sinks are ten identical
+degenerated cascode units, whose two bottom fingers are mirrored about the centre
+of one row of 22 columns, with a dummy at each end. R_f is one res_xhigh_po
+serpentine of 10,000 squares, C_f sixteen MOS capacitors in four rows. vgf runs
+between vss tracks from the sinks to C_f. The picture is made by `make layout-png`.
+
+## Trim sequence
+
+The tester trims each chip once, at 27 C and 1.8 V:
+
+| Step | Pins |
+|---|---|
+| Enable and wait for settling | en high, settle high for 10 us after enable or the end of power-up |
+| Enter test mode | trst_n pulsed low, tmode and settle high, 20 uA drawn out of pad |
+| Search | seven rising tclk edges at 100 kHz; the first only loads bit 5 |
+| Read the result | code_out[5:0] when done is high |
+| Leave test mode | tmode and settle low together, at least 5 us after done rises |
+| Normal mode | code_out written to the configuration register that drives code_in; settle high for 10 us after a change of code_in |
+
+settle must stay high for the whole search, because each trial reaches the gate line
+only through the bypass. tmode and trst_n must change at least 100 ns away from a
+rising tclk edge. A second entry into test mode keeps the result, and a new search
+needs a trst_n pulse.
 
 ## Tools
 
@@ -69,7 +117,9 @@ The project needs these tools, which the `chip` machine provides:
 - ngspice 45 with XSPICE's d_cosim and the Icarus Verilog shim (`ivlng`), and
   Icarus Verilog 13.
 - The SKY130 kit in `$PDK_ROOT` (`sky130A`, with `sky130_fd_sc_hd`).
-- Python 3 with pytest, which `make test` installs from PyPI.
+- Magic, Netgen and KLayout, which signoff runs for the array's DRC, LVS and
+  extraction. KLayout also draws the layout's picture.
+- Python 3 with pytest and gdstk, which `make test` installs from PyPI.
 
 ## Commands
 
@@ -77,13 +127,15 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make main` | builds the search from source and runs the whole circuit at tt: search, then normal mode; prints the eight output currents (`i0` to `i7`, uA) and the trim code |
-| `make test` | unit tests, then `signoff run signoff/fraquil.toml` over every row, corner and planted fault, then prints `signoff/pending` |
+| `make main` | builds the search and the array's layout from source and runs the whole circuit at tt: search, then normal mode; prints the eight output currents (`i0` to `i7`, uA) and the trim code |
+| `make test` | unit tests, then `signoff run` on `signoff/fq_array.toml` and `signoff/fraquil.toml` over every row, corner and planted fault, then prints `signoff/pending` |
 
 `bash .ci/run` installs the system packages and runs `make test`, as CI does.
-`make gmid` sweeps the gm/ID tables that the devices were sized from, and
+`make gmid` sweeps the gm/ID tables that the devices were sized from,
 `make comparator` records the comparator's decision time and threshold at the
-three corners.
+three corners, `make layout` draws the array into `build/gds`, and
+`make layout-png` remakes its picture. `make crossed` and `make mismatch` run the
+crossed corners and the 50-sample trim run, which take longer than CI allows.
 
 ## Files
 
@@ -91,7 +143,9 @@ three corners.
 |---|---|
 | `spice/` | one block a file: `fq_core`, `fq_dac`, `fq_array`, `fq_comparator`; the logic wrapper `fq_logic`; the top level `fraquil` |
 | `rtl/` | the trim search `fq_trim_sar.sv` and its d_cosim pin wrapper |
-| `benches/` | ngspice decks, the trim and noise command benches, the logic testbench, the gm/ID sweep |
-| `signoff/` | the configuration, the locked limits' copy, `pending` |
+| `layout/` | the gdstk script of the array and the script of its picture |
+| `benches/` | ngspice decks, the trim and noise command benches, the array's noise deck, the logic testbench, the gm/ID sweep |
+| `signoff/` | the configurations of the whole circuit and of the drawn array, the locked limits' copies, `pending` |
+| `corners/` | the crossed-corner configuration and the summaries of the crossed and mismatch runs |
 | `tests/` | unit tests of the command benches' measurements, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures |
+| `doc/` | design review, design failures, crossed corners, the array's picture |
