@@ -93,11 +93,12 @@ of the temperature range, and it is held to the same 3% limit.
 Running
 -------
 
-``make crossed`` runs ``signoff sim corners/crossed.toml startup loop comparator_dc
-compliance function noise --corner CROSSING -j 2 --out build/crossed/CROSSING`` once
-for each crossing. Each crossing has its own run, because signoff drops a row's
-figures at every corner as soon as one of its runs fails. The target writes the
-commit and ``git status --short`` to ``build/crossed/tree.txt`` before the first
+Every crossing is a make target of its own, so ``make -j 4 crossed`` runs four
+crossings at once. Each runs ``signoff sim corners/crossed.toml startup loop
+comparator_dc compliance function noise --corner CROSSING -j 2 --out
+build/crossed/CROSSING``. Each crossing has its own run, because signoff drops a
+row's figures at every corner as soon as one of its runs fails. The target writes
+the commit and ``git status --short`` to ``build/crossed/tree.txt`` before the first
 run, keeps each crossing's output in ``build/crossed/CROSSING.log`` and its tables in
 ``build/crossed/CROSSING/spec/``, and gathers every row into
 ``build/crossed/summary.csv``. A missed row is kept as a result. A row that signoff
@@ -116,59 +117,18 @@ and does not stop the target. signoff's own row line reports it.
 Results
 -------
 
-We made three runs on 2026-12-20. The working tree was being edited while they
-went, so the first two were run in a copy of it taken at 14:36 UTC, with the
-search's Icarus build made from the copy's own RTL. That copy was commit 00c5147
-with uncommitted changes, which ``git status --short`` listed as modified:
-``Makefile``, ``benches/code_sources.spice``, ``benches/compliance.sp``,
-``benches/dc_trim.script``, ``benches/filter_check.script``, ``benches/fqbench.py``,
-``benches/gm.sp``, ``benches/idd.sp``, ``benches/logic/fq_trim_sar_tb.sv``,
-``benches/noise.py``, ``benches/ripple.sp``, ``benches/settle.sp``,
-``rtl/fq_trim_sar.sv``, ``spice/fq_comparator.spice`` and
-``tests/faults/round_polarity.patch``, and new: ``corners/``. The third run is of
-commit 837edc9, in a clean export of that commit with ``corners/`` added. An
-earlier mismatch run in the live tree was stopped after about 16 samples, because
-the trim bench's deck, the search and the comparator changed under it, and its
-figures are not used.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Tree
-     - Array
-     - Wall time
-     - CPU time
-     - Outcome
-   * - ``make crossed``
-     - copy of the 00c5147 working tree
-     - schematic
-     - 41.9 min
-     - 80 min
-     - exit 0, every row measured, none missed
-   * - ``make mismatch``
-     - copy of the 00c5147 working tree
-     - schematic
-     - 35.5 min
-     - 70 min
-     - exit 2, every sample voided by the trim bench's filter check
-   * - ``make mismatch``
-     - commit 837edc9
-     - extracted
-     - 54.7 min
-     - 107 min
-     - exit 0, trim row met by every sample
-
-No block had a layout in the configuration of the copy, so the crossed run is on
-the schematic with estimated wire loads throughout. At 837edc9 the array is
-simulated from its extraction and the other blocks from their schematics, as the
-closing line of that run states.
+The crossed run is ``make -j 4 crossed`` in a clean clone of commit c157712 on
+2026-12-20 (``build/crossed/tree.txt`` shows a clean tree). It took 30.7 minutes on
+8 cores and 175 CPU-minutes. The mismatch run is ``make mismatch`` on a clean
+export of commit 837edc9, whose circuits, layout and benches are those of c157712.
+It took 54.7 minutes and 107 CPU-minutes while a CI run shared the machine. In both,
+the array is simulated from its extraction and the other blocks from their
+schematics, as signoff's closing lines state.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-Every row was measured at every crossing, and none was missed. The figures are
-from the schematic.
+Every row was measured at every crossing, and none was missed.
 
 .. list-table::
    :header-rows: 1
@@ -192,169 +152,153 @@ from the schematic.
      - 10
      -
    * - ``sf_1v62_cold``
-     - 1.98
+     - 1.87
      - 0.513
-     - +0.043
-     - 0.077
-     - 0.053
+     - +0.031
+     - 0.043
+     - 0.054
      - 0.082
-     - 4.58
+     - 4.57
      - 28 / 41
    * - ``sf_1v62_hot``
-     - 6.62
+     - 6.68
      - 0.519
-     - +0.020
-     - 0.161
-     - 0.053
-     - 0.548
-     - 5.50
+     - +0.013
+     - 0.262
+     - 0.054
+     - 0.547
+     - 5.49
      - 28 / 18
    * - ``sf_1v98_cold``
-     - 4.38
+     - 4.39
      - 0.513
-     - +0.006
-     - 0.077
-     - 0.134
-     - 0.195
-     - 4.58
+     - -0.020
+     - 0.043
+     - 0.137
+     - 0.198
+     - 4.57
      - 28 / 41
    * - ``sf_1v98_hot``
-     - 4.76
+     - 4.78
      - 0.519
-     - -0.000
-     - 0.162
-     - 0.134
-     - 0.482
-     - 5.51
+     - -0.010
+     - 0.262
+     - 0.137
+     - 0.480
+     - 5.50
      - 28 / 18
    * - ``fs_1v62_cold``
-     - 4.05
+     - 4.11
      - 0.513
-     - +0.035
-     - 0.070
+     - +0.003
+     - 0.040
      - 0.460
-     - 0.457
-     - 4.58
+     - 0.458
+     - 4.57
      - 28 / 41
    * - ``fs_1v62_hot``
-     - 7.52
+     - 7.73
      - 0.520
-     - -0.114
-     - 0.167
+     - -0.125
+     - 0.282
      - 0.460
-     - 0.546
-     - 5.50
+     - 0.548
+     - 5.49
      - 28 / 17
    * - ``fs_1v98_cold``
      - 4.76
      - 0.513
-     - +0.010
-     - 0.070
-     - 0.560
-     - 0.498
-     - 4.58
+     - -0.040
+     - 0.040
+     - 0.564
+     - 0.493
+     - 4.57
      - 28 / 40
    * - ``fs_1v98_hot``
-     - 5.95
+     - 5.96
      - 0.521
-     - -0.136
-     - 0.170
-     - 0.560
-     - 0.447
-     - 5.52
+     - -0.151
+     - 0.281
+     - 0.564
+     - 0.445
+     - 5.51
      - 28 / 17
    * - ``ss_1v62_hot``
-     - 7.30
+     - 7.46
      - 0.522
-     - +0.028
-     - 0.175
-     - 0.044
+     - +0.024
+     - 0.266
+     - 0.043
      - 0.413
-     - 5.51
+     - 5.50
      - 26 / 17
    * - ``ff_1v62_cold``
-     - 3.65
+     - 3.61
      - 0.511
-     - +0.027
-     - 0.085
-     - 0.403
-     - 0.114
-     - 4.57
+     - -0.013
+     - 0.047
+     - 0.405
+     - 0.115
+     - 4.56
      - 30 / 43
    * - ``ff_rchigh_1v62``
-     - 6.70
+     - 6.74
      - 0.507
-     - -0.026
-     - 0.191
+     - -0.107
+     - 0.366
      - 0.341
-     - 0.716
-     - 5.23
+     - 0.717
+     - 5.22
      - 44 / 32
    * - ``ff_rchigh_1v98``
-     - 3.64
+     - 3.70
      - 0.507
-     - -0.045
-     - 0.191
-     - 0.238
-     - 0.640
+     - -0.152
+     - 0.365
+     - 0.235
+     - 0.639
      - 5.23
      - 44 / 32
    * - ``ss_rclow_1v62``
-     - 5.01
+     - 5.03
      - 0.528
-     - +0.043
-     - 0.036
-     - 0.170
-     - 0.603
-     - 4.85
+     - +0.053
+     - 0.027
+     - 0.169
+     - 0.604
+     - 4.84
      - 11 / 22
    * - ``ss_rclow_1v98``
-     - 3.09
+     - 3.05
      - 0.528
-     - +0.010
-     - 0.036
-     - 0.091
-     - 0.698
-     - 4.86
+     - +0.029
+     - 0.027
+     - 0.087
+     - 0.701
+     - 4.85
      - 11 / 22
 
 The worst figures over the fourteen crossings are:
 
-- startup 7.52 us (fs, 1.62 V, 85 C);
+- startup 7.73 us (fs, 1.62 V, 85 C);
 - core loop gain 0.528 (ss with resistors low);
-- comparator threshold error -0.136% (fs, 1.98 V, 85 C);
-- compliance 0.191% (ff with resistors high);
-- function 0.560% at 27 C (fs, 1.98 V) and 0.716% at the crossing's own temperature
+- comparator threshold error -0.152% (ff with resistors high, 1.98 V);
+- compliance 0.366% (ff with resistors high, 1.62 V, 85 C);
+- function 0.564% at 27 C (fs, 1.98 V) and 0.717% at the crossing's own temperature
   (ff with resistors high, 1.62 V);
-- noise 5.52 nA rms (fs, 1.98 V, 85 C).
+- noise 5.51 nA rms (fs, 1.98 V, 85 C).
 
 The code columns come from the function bench. The search lands between 11 (ss with
 resistors low) and 44 (ff with resistors high) at 27 C, and between 17 and 43 at the
 crossings' own temperatures, so the DAC's range is not reached at any crossing.
 
-A few things must be kept in mind when reading the table:
-
-- The noise bench searches at 27 C and 1.8 V and then runs .noise at the crossing, so
-  its outputs carry the trimmed current's drift (17.2 to 17.3 uA at -30 C and 22.7
-  to 23.0 uA at 85 C). Its figure includes R_f's thermal noise, added by the bench. R_f reads
-  25.8 MOhm at typical passives, 29.7 MOhm high and 21.9 MOhm low, the same at
-  -30 and 85 C, because the kit's res_xhigh_po loses its temperature coefficient in
-  ngspice.
-- The compliance bench's trim by operating points is meant to search at 27 C and
-  1.8 V, but in this run it landed on the crossing's own code (41 at -30 C and 17 to
-  18 at 85 C on the sf and fs crossings, against 28 from the 27 C searches of the
-  function and noise benches), and its drift between trim and crossing reads under
-  0.1%. Every analysis in its log ran at the crossing's temperature, because
-  ``option temp`` is not applied from a sourced script. Its outputs therefore sit
-  near 20 uA, and the hot crossings were not tried at the 22.7 uA that a 27 C trim
-  gives there. Commit 74c0655 sets the temperature with ``set temp`` instead.
-- In the copy, the comparator_dc bench drove the comparator from stand-ins of an earlier
-  array unit (cascode W = 16 um, against 8 um in fq_array) and of the core mirror (one
-  W = 60 um device), so its threshold figures belong to that loading. Commit 74c0655
-  drives it from the real bias blocks and test unit instead.
-- In the copy, the function bench held settle high for 10 us after tmode fell, so
-  its figures do not show the exit from test mode that voided the mismatch run
-  below.
+The noise and compliance benches trim at 27 C and 1.8 V and then simulate at the
+crossing, so their outputs carry the trimmed current's drift: 17.15 to 17.32 uA at
+-30 C (-13.8 to -14.1%) and 22.67 to 23.06 uA at 85 C (+13.4 to +14.7%). The noise
+figure includes R_f's thermal noise, added by the bench. R_f reads the same at -30
+and 85 C, because the kit's res_xhigh_po loses its temperature coefficient in
+ngspice. Compliance is worst at the hot crossings with resistors high, where the
+trimmed current is highest and the cascode reference's drop is largest.
 
 Mismatch at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -364,19 +308,9 @@ and capacitors low and 27 C. The bench searches at 1.8 V and reads the outputs a
 1.8, 1.62 and 1.98 V. The untrimmed spread is read at the search register's reset
 code (32) before the search.
 
-In the copy of the 00c5147 working tree, every one of the 50 samples was voided.
-The bench's filter check found vgf 1.41 to 1.50 mV below vgm in the trimmed window
-(20 us after the exit from test mode), against its 1 mV bound, so it printed no
-figure. The copy turned the half-unit rounding leg on when tmode fell (round =
-!tmode), at the same moment that settle fell and opened the filter bypass. vgm took
-the rounded current's level, while vgf kept the unrounded one and could only follow
-through R_f and C_f, near 1 ms. A rerun of the first sample's deck with probes on
-both nodes (ngspice alone, outside signoff and without its seed, so a different
-draw) showed vgm rising by 1.47 mV across the exit while vgf moved by 0.03 mV. So
-the test unit itself no longer disturbed vgf, and the whole offset was the rounding
-step (half a unit at code 15, about 0.75% of the current). Commit 74c0655 turns the
-rounding leg on as soon as the search is done (round = !tmode || done), while
-settle is still high.
+A first run, on a working tree that turned the rounding leg on when tmode fell, had
+every sample voided by the bench's filter check (vgf 1.41 to 1.50 mV below vgm in
+the trimmed window). That failure and its fix are in the failure notes.
 
 At commit 837edc9, with the array extracted, all 50 samples were measured and
 every one met the trim row's 3%. The search found codes 12 to 16. The statistics are over the 50 samples, with sigma as the sample standard

@@ -75,8 +75,10 @@ model figure, and the datasheet.
 
 The comparator's records come from `make comparator` (tt, slow and fast, schematic
 array): threshold error -0.009, +0.034 and -0.046%, decision times of 2.9 to 4.5 us
-for half-unit steps of 0.27 to 0.37%, and pad movement under 5.1 mV. Crossed corners
-and a 50-sample mismatch run are kept in `doc/corners.rst`.
+for half-unit steps of 0.27 to 0.37%, and pad movement under 5.1 mV. Every row held at
+fourteen crossings of process, supply, temperature and passives (`make -j 4
+crossed`), and the trim row held for all 50 samples of `make mismatch` at the fast
+corner (worst 1.22%, mean 0.65%, sigma 0.25%). Both are kept in `doc/corners.rst`.
 
 ## Array layout
 
