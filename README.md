@@ -28,7 +28,7 @@ The array (fq_array) is drawn, and every bench simulates its Magic extraction
 simulated from their schematics with estimated wire loads. signoff therefore labels
 the rows of `signoff/fraquil.toml` "met on the schematic", since not every block has
 a layout. The figures below come from one `bash .ci/run` on a clean clone of commit
-837edc9 with a copy of the shared folder beside it, empty HOME and CI=true (tables
+ccf8e19 with a copy of the shared folder beside it, empty HOME and CI=true (tables
 `build/signoff/fraquil/spec/table.md` and `build/signoff/fq_array/spec/table.md`).
 The corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V,
 -30 C) and fast (ff, resistors and capacitors low, 1.98 V, 85 C). The trim and
@@ -60,8 +60,9 @@ makes none in ngspice. Without it the same runs read 5.06, 4.37 and 5.83 nA
 (a difference under 0.01 nA). The settle_ramp_100us and settle_tmode_exit rows read
 0 because every output is already within 1% when the ramp ends or test mode is left.
 `signoff run signoff/fq_array.toml` passes DRC (KLayout and Magic), LVS, extraction,
-array_noise and its planted fault. The whole run took 16 min 51 s and 93 CPU-minutes
-on 8 cores.
+array_noise and its planted fault. The whole run took 9 min 20 s and 64 CPU-minutes
+on 8 cores. An earlier run of commit 837edc9, whose circuits and benches are the
+same, gave the same figures.
 
 The search finds code 28 at tt, 40 at slow and 14 at fast (27 C, 1.8 V). A chip
 trimmed at 27 C then carries 20.05 uA at tt, 17.22 uA at -30 C (slow, -13.8%) and
