@@ -142,8 +142,9 @@ Test mode and trim benches
   within 0.03 V at every corner.
 - **Filter check failed after the exit.** Once the function and trim benches dropped
   settle together with tmode, the rounding leg's half-unit step reached vgf only
-  through R_f C_f, and vgf sat 1.32 mV below vgm 50 us later. The rounding leg now
-  turns on when the search is done, while settle is still high.
+  through R_f C_f, and vgf sat 1.32 mV below vgm 50 us later. The same cause voided
+  every sample of a 50-sample trim run at the fast corner (vgf 1.41 to 1.50 mV low).
+  The rounding leg now turns on when the search is done, while settle is still high.
 - **Temperature option ignored in a sourced script.** ``option temp`` inside a
   script sourced by the deck was silently not applied, and a substituted value came
   back as a string that stopped ``reset``. The trim script sets the temperature with
