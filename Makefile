@@ -63,6 +63,47 @@ test: unit signoff
 clean:
 	rm -rf $(BUILD)
 
+# MODEL
+
+# FLOW
+# The flow's work folder is build/flow, emptied at every run.
+.PHONY: flow flow-bench
+
+flow:
+	$(PYTHON) flow/flow.py --no-figures
+
+flow-bench:
+	$(PYTHON) flow/flow.py
+
+# DATASHEET
+# Curve runs and plots, outside CI. The code sweep runs at 27 C and 1.8 V at each process
+# corner, as the tester trims, and the drift sweep at 1.8 V.
+CURVES_CONFIG := benches/curves/curves.toml
+CURVES := $(BUILD)/curves
+SIGNOFF_RUNS ?= $(BUILD)/signoff
+RUN_NAME ?=
+
+.PHONY: curves datasheet-plots characteristics
+
+curves: logic layout
+	signoff sim $(CURVES_CONFIG) codes --corner tt,slow,fast --at temp=27 --at vdd=1.8 -j 2 \
+	  --out $(CURVES)/codes
+	signoff sim $(CURVES_CONFIG) drift --corner tt,slow,fast --at vdd=1.8 -j 2 --out $(CURVES)/drift
+	signoff sim $(CURVES_CONFIG) settle --corner tt --out $(CURVES)/settle
+	signoff sim $(CURVES_CONFIG) compliance --corner slow,tt -j 2 --out $(CURVES)/compliance
+	signoff sim $(CONFIG) model --corner tt --out $(CURVES)/model
+
+datasheet-plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/datasheet_plots.py --curves $(CURVES) --out doc/datasheet
+
+# The table is made from a whole sign-off run, which RUN_NAME names as the datasheet cites it.
+characteristics:
+	test -n "$(RUN_NAME)" || { echo "characteristics: RUN_NAME must name the run"; exit 1; }
+	$(PYTHON) doc/characteristics.py --run "$(RUN_NAME)" \
+	  --values $(SIGNOFF_RUNS)/fraquil/spec/values.csv \
+	  --array-values $(SIGNOFF_RUNS)/fq_array/spec/values.csv --out doc/characteristics.rst
+
 # LOGIC BENCH
 $(BUILD)/logic/fq_trim_sar_tb.vvp: rtl/fq_trim_sar.sv benches/logic/fq_trim_sar_tb.sv
 	mkdir -p $(BUILD)/logic

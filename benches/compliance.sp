@@ -30,6 +30,8 @@ source $ROOT/benches/filter_check.script
 * The sense source in series with each load lifts its output from 0.5 to 1.3 V,
 * while the load keeps supplying whatever the sink draws.
 set worst = 0
+set wr_vecnames
+set wr_singlescale
 foreach k 0 1 2 3 4 5 6 7
   op
   let low = 0.5 - v(l$k)
@@ -38,6 +40,7 @@ foreach k 0 1 2 3 4 5 6 7
   set nominal = $&nominal
   dc vs$k $&low $&high 0.05
   let current = -i(vs$k)
+  wrdata compliance_out{$k}.data v(out$k) current
   let change = (vecmax(current) - vecmin(current))/$nominal*100
   echo "change$k = $&change"
   if change > $worst

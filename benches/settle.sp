@@ -48,6 +48,14 @@ foreach k 0 1 2 3 4 5 6 7
   let finals[$k] = -i(vs$k)
 end
 
+* WAVEFORMS
+* Written into the run's folder for the datasheet's curves. No figure is read from them.
+set wr_vecnames
+set wr_singlescale
+let output = vector(8)
+setscale output
+wrdata settle_finals.data finals
+
 * TRANSIENTS
 foreach case 1 2 3 4
   if $case = 1
@@ -85,6 +93,7 @@ foreach case 1 2 3 4
   end
   reset
   tran 20n $stop 0 50n
+  wrdata settle_{$name}.data v(en) v(settle) v(tmode) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
   let worst = 0
   let peak = 0
   foreach k 0 1 2 3 4 5 6 7
