@@ -51,7 +51,7 @@ layout-png: $(BUILD)/gds/fq_array.gds
 	klayout -zz -r layout/fq_array_png.py -rd gds=$< -rd png=doc/fq_array.png
 
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

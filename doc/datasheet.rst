@@ -277,23 +277,41 @@ Output compliance
 Noise density
 ~~~~~~~~~~~~~
 
-The noise density of a sink, from the model and from .noise of the circuit, is drawn
-from the model bench's ``noise_density.csv`` (bench ``model`` at tt). The model bench
-is not built yet, so this curve is not drawn, and ``make datasheet-plots`` fails
-until it is.
+.. figure:: datasheet/noise.png
+   :width: 600
+
+   Current noise density of output 0 into its channel load at the code that the
+   operating-point trim finds (28), from .noise of the whole circuit and from the model.
+   Bench ``model`` at tt, schematic blocks with the extracted array, R_f's thermal noise
+   added explicitly. The two densities differ by at most 1.2% (in A/sqrt(Hz)) over the
+   band, and the integrated noise is 5.06 nA rms in both.
+
+The model sums the sink's noise source by source. At tt the unit's two bottom devices
+give 58% of the noise power and its six source resistor strips 40%. The cascode, the
+cascode bias line, R_f and everything that the gate line carries from the master, the
+DAC and the core stay under 1% each, because the filter's corner (128 Hz) lies well
+below the band.
 
 Predicted post-trim distribution
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The histogram of the worst output error after trim over many chips, with the 3%
-limit marked, is drawn from the model bench's ``post_trim.csv`` (bench ``model`` at
-tt). It waits for the model bench in the same way.
+.. figure:: datasheet/post_trim.png
+   :width: 600
+
+   Worst output error after the trim search over the eight outputs and the supplies
+   1.62, 1.8 and 1.98 V, for 10,000 chips drawn by the model (fixed seed), with the 3%
+   limit. Bench ``model`` at tt. The mismatch and process sigmas come from 20
+   fixed-seed samples of the blocks (schematic blocks with the extracted array).
+
+Every one of the 10,000 chips passes. Before the trim the outputs at the reset code
+(32) average 21.05 uA with a chip-to-chip sigma of 1.5%, and after it 20.00 uA with a
+sigma of 0.42% and a worst chip at 1.43%. The model's chips are drawn at the tt corner
+only, so the spread between process corners (up to 29% before trim at the fast corner
+in the trim bench) is not part of this distribution.
 
 Not covered
 -----------
 
-- The model's noise agreement, the predicted yield, and the search's routing and
-  slack, as above.
 - Resistance in the array's wiring. The extraction is of capacitance only, and the
   drop along the vss rail under the units is a hand estimate (below 0.05 mV, 0.02%).
 - R_f's temperature coefficient. The kit's res_xhigh_po loses it in ngspice, so R_f

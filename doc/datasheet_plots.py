@@ -10,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib import ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_UA = 20.0
@@ -174,6 +175,8 @@ def plot_noise(curves, out):
     axes.axvspan(1e3, 10e6, color="grey", alpha=0.12, label="1 kHz to 10 MHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("current noise (pA/sqrt(Hz))")
+    axes.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(ticker.FormatStrFormatter("%g"))
     axes.grid(alpha=0.3, which="both")
     axes.legend()
     save(fig, out, "noise")

@@ -158,3 +158,27 @@ Test mode and trim benches
 - **Decks run outside signoff stopped at the slow corner.** The core's 0.42/20 pfet
   stopped ngspice on a fatal BSIM parameter check (Pclm) at ss and -30 C. signoff's
   own .spiceinit sets ng_nomodcheck, so design runs outside it must set the same.
+
+Model, flow and datasheet
+-------------------------
+
+- **Model noise 0.54% low.** The first model left out the path by which the DAC's
+  cascode bias leg and the core reach the sinks through icas and the cascode line.
+  That path is now a source of its own (bias feed), and the model agrees with .noise of
+  the whole circuit to 0.11% at tt.
+- **Sweeps a second a point.** Under signoff's ``ngbehavior=hsa`` every ``.dc`` point
+  is a full operating point of about 1.3 s. The model bench finds the comparator's
+  threshold by a bisection of ten operating points, not by a sweep.
+- **Process samples stopped outside signoff.** With the model check on, four of the
+  first ten process samples stopped on a negative Pclm in the core's narrow
+  pfet_01v8. signoff runs with ``ng_nomodcheck``, so every sample runs there.
+- **Derate lost after synthesis.** The flow writes its own SDC after synthesis, and
+  ``write_sdc`` drops ``set_timing_derate``, so every later repair ran without the 5%
+  derate. ``flow/rc_derate.tcl``, sourced with the layer parasitics at every step,
+  applies the derate lines of the source SDC again.
+- **Stale violation count.** With the last iteration's count missing from the route
+  log, the flow script read an earlier iteration's. It now fails unless the count
+  follows the last iteration.
+- **Figures dropped from the datasheet table.** The table generator silently left out
+  a figure at a corner where its row is not held, and the cell read "not run". It now
+  stops with an error naming the row and the corner.

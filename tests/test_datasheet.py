@@ -1,8 +1,6 @@
 import importlib.util
 import sys
-import types
 from pathlib import Path
-from unittest import mock
 
 import pytest
 
@@ -26,18 +24,7 @@ characteristics = load("characteristics")
 
 @pytest.fixture(scope="module")
 def plots():
-    if importlib.util.find_spec("matplotlib"):
-        return load("datasheet_plots")
-
-    # The script imports pyplot as it loads, while its readers need none of it. A stand-in
-    # lets the readers load where matplotlib is not installed.
-    pyplot = types.ModuleType("matplotlib.pyplot")
-    pyplot.close = lambda *arguments: None
-    package = types.ModuleType("matplotlib")
-    package.use = lambda backend: None
-    package.pyplot = pyplot
-    with mock.patch.dict(sys.modules, {"matplotlib": package, "matplotlib.pyplot": pyplot}):
-        return load("datasheet_plots")
+    return load("datasheet_plots")
 
 
 def write(folder, name, text):
@@ -293,7 +280,6 @@ def test_failed_plot_removes_old_picture(plots, monkeypatch, tmp_path):
 
 # DRAWING
 def test_noise_plot_drawn(plots, tmp_path):
-    pytest.importorskip("matplotlib")
     write(tmp_path, "model/spec/model/tt/noise_density.csv",
           (CASES / "datasheet_noise_density.csv").read_text())
     plots.plot_noise(tmp_path, tmp_path)

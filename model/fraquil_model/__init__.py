@@ -1,0 +1,1 @@
+from . import mismatch, noise, trim_yield  # noqa: F401

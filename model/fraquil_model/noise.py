@@ -1,0 +1,171 @@
+import numpy as np
+
+BOLTZMANN = 1.380649e-23  # J/K
+BAND_HZ = (1e3, 10e6)
+SPAN_TOLERANCE = 1e-9  # relative; ngspice's last point of dec 20 1k 10meg sits just below 10 MHz
+
+
+class SpectrumError(ValueError):
+    """A density spectrum or a source that the integrator cannot use."""
+
+
+# INPUT CHECKS
+def check_frequency(frequency, name="spectrum"):
+    """Frequencies (Hz) as a float array: finite, positive and strictly rising."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise SpectrumError(f"{name}: fewer than two frequencies")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise SpectrumError(f"{name}: a frequency is not a positive number")
+    if np.any(np.diff(frequency) <= 0):
+        raise SpectrumError(f"{name}: frequencies do not rise")
+    return frequency
+
+
+def check_spectrum(frequency, density, name="spectrum"):
+    """Frequencies and densities as float arrays on the same points, or SpectrumError.
+
+    The densities must be finite and not negative.
+    """
+    frequency = check_frequency(frequency, name)
+    density = np.asarray(density, dtype=float)
+    if density.shape != frequency.shape:
+        raise SpectrumError(f"{name}: {density.shape} densities on {frequency.shape} frequencies")
+    if not np.all(np.isfinite(density)):
+        raise SpectrumError(f"{name}: a density is not a number")
+    if np.any(density < 0):
+        raise SpectrumError(f"{name}: a density is negative")
+    return frequency, density
+
+
+# INTEGRATION
+def _expm1_over(x):
+    """(exp(x) - 1) / x, equal to 1 at x = 0."""
+    x = np.asarray(x, dtype=float)
+    small = np.abs(x) < 1e-8
+    safe = np.where(small, 1.0, x)
+    return np.where(small, 1.0 + x / 2, np.expm1(safe) / safe)
+
+
+def _power_law_at(frequency, density, point):
+    """Density at point, on the power law through the two neighbouring points."""
+    index = np.clip(np.searchsorted(frequency, point) - 1, 0, frequency.size - 2)
+    f1, f2 = frequency[index], frequency[index + 1]
+    s1, s2 = density[index], density[index + 1]
+    if s1 <= 0 or s2 <= 0:
+        return s1 + (s2 - s1) * (point - f1) / (f2 - f1)
+    slope = np.log(s2 / s1) / np.log(f2 / f1)
+    return s1 * (point / f1) ** slope
+
+
+def integrate(frequency, density, start=BAND_HZ[0], stop=BAND_HZ[1]):
+    """Integral of a density from start to stop, exact for a power law between points.
+
+    Between neighbouring points f1 < f2 the density is taken as S(f) = S1 (f/f1)^a with
+    a = ln(S2/S1) / ln(f2/f1), whose integral is
+
+        S1 f1 ln(f2/f1) (exp((a+1) ln(f2/f1)) - 1) / ((a+1) ln(f2/f1))
+
+    which is S1 f1 ln(f2/f1) at a = -1. White noise (a = 0), 1/f noise (a = -1) and the
+    f^-2 skirt of a one-pole filter are therefore integrated without error. A segment with
+    a zero density at one end is taken as a straight line. The band must lie within the
+    spectrum's points, to a relative 1e-9.
+    """
+    frequency, density = check_spectrum(frequency, density)
+    if not 0 < start < stop:
+        raise SpectrumError(f"band {start} to {stop} Hz")
+    if start < frequency[0] * (1 - SPAN_TOLERANCE):
+        raise SpectrumError(f"spectrum starts at {frequency[0]} Hz, above {start} Hz")
+    if stop > frequency[-1] * (1 + SPAN_TOLERANCE):
+        raise SpectrumError(f"spectrum stops at {frequency[-1]} Hz, below {stop} Hz")
+    start = max(start, frequency[0])
+    stop = min(stop, frequency[-1])
+
+    # band edges become points of their own
+    inside = (frequency > start) & (frequency < stop)
+    points = np.concatenate(([start], frequency[inside], [stop]))
+    values = np.concatenate(([_power_law_at(frequency, density, start)], density[inside],
+                             [_power_law_at(frequency, density, stop)]))
+
+    f1, f2 = points[:-1], points[1:]
+    s1, s2 = values[:-1], values[1:]
+    positive = (s1 > 0) & (s2 > 0)
+    span = np.log(f2 / f1)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = np.where(positive, np.log(np.where(positive, s2 / s1, 1.0)) / span, 0.0)
+    power_law = s1 * f1 * span * _expm1_over((slope + 1) * span)
+    straight = (s1 + s2) / 2 * (f2 - f1)
+    return float(np.sum(np.where(positive, power_law, straight)))
+
+
+# FILTER AND RESISTOR
+def one_pole(frequency, corner_hz):
+    """|H(f)|^2 = 1 / (1 + (f/fc)^2) of the gate filter R_f C_f, fc = 1 / (2 pi R_f C_f)."""
+    if not corner_hz > 0:
+        raise SpectrumError(f"filter corner {corner_hz} Hz")
+    frequency = np.asarray(frequency, dtype=float)
+    return 1.0 / (1.0 + (frequency / corner_hz) ** 2)
+
+
+def thermal_voltage_density(resistance, temperature_c):
+    """4 k T R, V^2/Hz."""
+    if not resistance > 0:
+        raise SpectrumError(f"resistance {resistance} Ohm")
+    kelvin = temperature_c + 273.15
+    if not kelvin > 0:
+        raise SpectrumError(f"temperature {temperature_c} C")
+    return 4 * BOLTZMANN * kelvin * resistance
+
+
+# SINK NOISE
+class SinkNoise:
+    """Current noise of one sink, source by source.
+
+    direct: densities already in the sink's drain current (A^2/Hz), such as its own unit
+    and the cascode bias line. gate: voltage densities on vgm ahead of the filter
+    (V^2/Hz), such as the master unit, the DAC and the core. R_f's own thermal noise
+    4 k T R_f sits in series with the filter. Every gate-line source reaches the sink as
+
+        S_i(f) = gm^2 |H(f)|^2 S_v(f),  |H(f)|^2 = 1 / (1 + (f/fc)^2)
+
+    where gm is the unit's transconductance from vgf to its drain current.
+    """
+
+    def __init__(self, frequency, direct, gate, transconductance, corner_hz, filter_ohm,
+                 temperature_c, band=BAND_HZ):
+        frequency = check_frequency(frequency, "frequency grid")
+        if not transconductance > 0:
+            raise SpectrumError(f"transconductance {transconductance} S")
+        if not direct and not gate:
+            raise SpectrumError("no noise source")
+        transfer = transconductance ** 2 * one_pole(frequency, corner_hz)
+        self.frequency = frequency
+        self.band = band
+        self.spectra = {}
+        for name, density in direct.items():
+            self.spectra[name] = check_spectrum(frequency, density, name)[1]
+        for name, density in gate.items():
+            self.spectra[name] = transfer * check_spectrum(frequency, density, name)[1]
+        self.spectra["filter_resistor"] = transfer * thermal_voltage_density(filter_ohm,
+                                                                             temperature_c)
+        self.power = {name: integrate(frequency, density, *band)
+                      for name, density in self.spectra.items()}
+
+    @property
+    def density(self):
+        """Sum of every source's density, A^2/Hz."""
+        return np.sum(list(self.spectra.values()), axis=0)
+
+    @property
+    def total_a2(self):
+        return float(sum(self.power.values()))
+
+    @property
+    def rms_a(self):
+        return float(np.sqrt(self.total_a2))
+
+    @property
+    def shares(self):
+        """Each source's part of the integrated noise power."""
+        total = self.total_a2
+        return {name: power / total for name, power in self.power.items()}
