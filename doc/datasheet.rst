@@ -132,7 +132,7 @@ Operating conditions
      - kHz
 
 The benches load each output with the channel's diode-connected load, a
-pfet_01v8_lvt of W/L 5/1 from the channel supply, and puts 50 pF and 10 MOhm on the
+pfet_01v8_lvt of W/L 5/1 from the channel supply, and put 50 pF and 10 MOhm on the
 pad beside the tester's current source.
 
 Electrical characteristics
@@ -149,9 +149,11 @@ their schematics with estimated wire loads. signoff labels those rows "met on th
 schematic", because not every block has a layout. The array's own configuration
 simulates its extraction alone. The trim search's rows come from its RTL in Icarus.
 
-The model rows (``model_noise``, ``yield``) and the flow rows (``flow_violations``,
-``flow_slack_slow``, ``flow_slack_fast``) read not measured, because the Python
-model and the OpenROAD flow of the search were not part of that run.
+The model rows (``model_noise``, ``yield``) come from the model bench, which runs at
+tt only. The logic and flow rows come from commands with no corner, which signoff
+files under tt. The flow's own timing is at the slow corner (ss, 100 C, 1.60 V) and
+the fast corner (ff, -40 C, 1.95 V) of the kit's sky130_fd_sc_hd Liberty, with a 5%
+derate, after the stock OpenROAD flow has routed the search.
 
 .. include:: characteristics.rst
    :end-before: .. drift table
@@ -233,9 +235,10 @@ the trim logic are not drawn yet, so the block has no total area.
 Curves
 ------
 
-The curves come from one ``make curves`` run on the working tree of commit 70c08bc,
-whose circuits are those of the sign-off run, and are drawn by ``make
-datasheet-plots``. In every curve run the array is simulated from its extraction and
+The curves of the circuit come from ``make curves`` runs on the working tree of
+commit 70c08bc, and the two curves of the model from the same target's model bench
+run on the tree of commit 502e55c. Both trees hold the circuits of the sign-off run.
+``make datasheet-plots`` draws them. In every curve run the array is simulated from its extraction and
 the core, the DAC and the comparator from their schematics.
 
 Output current against trim code

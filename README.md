@@ -28,7 +28,7 @@ The array (fq_array) is drawn, and every bench simulates its Magic extraction
 simulated from their schematics with estimated wire loads. signoff therefore labels
 the rows of `signoff/fraquil.toml` "met on the schematic", since not every block has
 a layout. The figures below come from one `bash .ci/run` on a clean clone of commit
-ccf8e19 with a copy of the shared folder beside it, empty HOME and CI=true (tables
+502e55c with a copy of the shared folder beside it, empty HOME and CI=true (tables
 `build/signoff/fraquil/spec/table.md` and `build/signoff/fq_array/spec/table.md`).
 The corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V,
 -30 C) and fast (ff, resistors and capacitors low, 1.98 V, 85 C). The trim and
@@ -51,18 +51,34 @@ function rows run at 27 C at each corner, as the production trim does.
 | supply_current: normal mode, outputs and comparator excluded | 160 uA | 64.0 | | |
 | startup: core after 1 us and 100 us ramps | 20 us | 4.4 | 1.9 | 5.3 |
 | core_loop: peak loop gain | 1 | 0.52 | 0.51 | 0.53 |
+| model_noise: the model's integrated sink noise against .noise of the whole circuit | 15 % | 0.11 | | |
+| yield: chips of 10,000 within 3% after trim, predicted by the model (reported) | | 100 | | |
 | logic_bench and logic_reset: failures and unknown outputs (Icarus) | 0 | 0 and 0 | | |
+| flow_violations: left after routing in the stock OpenROAD flow, sky130hd | 0 | 0 | | |
+| flow_slack_slow and flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | | 0.53 | 0.24 |
 | gm_temperature, stretch: replica gm from -30 to 85 C | 15 % | 7.4 | 8.3 | 6.1 |
 | ripple_40mhz, stretch | 1 % | 0.24 | 0.36 | 0.17 |
 
 The noise row adds R_f's thermal noise explicitly, because the kit's res_xhigh_po
 makes none in ngspice. Without it the same runs read 5.06, 4.37 and 5.83 nA
-(a difference under 0.01 nA). The settle_ramp_100us and settle_tmode_exit rows read
+(a difference under 0.01 nA at each corner). The settle_ramp_100us and settle_tmode_exit rows read
 0 because every output is already within 1% when the ramp ends or test mode is left.
+Both configurations end in SIGNOFF PASS, and `signoff/pending` is empty.
 `signoff run signoff/fq_array.toml` passes DRC (KLayout and Magic), LVS, extraction,
-array_noise and its planted fault. The whole run took 9 min 20 s and 64 CPU-minutes
-on 8 cores. An earlier run of commit 837edc9, whose circuits and benches are the
-same, gave the same figures.
+array_noise and its planted fault, and `signoff run signoff/fraquil.toml` passes its
+19 spec items and its three planted faults. The whole run took 12 min 58 s and 83
+CPU-minutes on 8 cores. The previous CI run, of commit ccf8e19, gave the same figures
+for every row that both runs hold.
+
+The model bench (`benches/model.py`, tt only) finds code 28 by operating points,
+simulates the blocks at the corner with 20 fixed-seed samples of mismatch and process,
+and sums the sink's noise source by source: 5.055 nA against 5.061 nA from .noise of
+the whole circuit with the extracted array. The unit's bottom devices give 58% of the
+noise power and its source resistors 40%. Its 10,000 chips (fixed seed) all trim to
+within 3%: worst 1.43%, sigma 0.42%, and 1.5% sigma before trim at the reset code.
+The flow times the search at a 100 ns tclk (the tester runs at 10 us); hold and
+removal bind at both corners, on the path from done through the restart to the
+search's clear pins.
 
 The search finds code 28 at tt, 40 at slow and 14 at fast (27 C, 1.8 V). A chip
 trimmed at 27 C then carries 20.05 uA at tt, 17.22 uA at -30 C (slow, -13.8%) and
@@ -70,16 +86,24 @@ trimmed at 27 C then carries 20.05 uA at tt, 17.22 uA at -30 C (slow, -13.8%) an
 CI run. The constant-gm core holds gm, not current, over temperature (gm_temperature
 above).
 
-Not built yet, and listed in `signoff/pending`: the Python model and its noise
-agreement row, the logic's flow through OpenROAD, the circuit fault that moves a
-model figure, and the datasheet.
-
 The comparator's records come from `make comparator` (tt, slow and fast, schematic
 array): threshold error -0.009, +0.034 and -0.046%, decision times of 2.9 to 4.5 us
 for half-unit steps of 0.27 to 0.37%, and pad movement under 5.1 mV. Every row held at
 fourteen crossings of process, supply, temperature and passives (`make -j 4
 crossed`), and the trim row held for all 50 samples of `make mismatch` at the fast
 corner (worst 1.22%, mean 0.65%, sigma 0.25%). Both are kept in `doc/corners.rst`.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project
+and rebuilds; the row named must then fail.
+
+| Fault | Block | Row that catches it |
+|---|---|---|
+| `startup_pullup_on_en`: start-up pull-up gated by en instead of its complement | core (circuit) | startup |
+| `settle_pin_on_en`: the array's settle pin wired to en at the top level, so the filter is never in circuit | top level (circuit) | model_noise: the model's 5.06 nA against 8.32 nA from .noise of the whole circuit, 39% apart (the CI run above) |
+| `bypass_drain_on_vss`: the bypass switch's drain via dropped on the vss shield | array (layout) | array_noise, through its filter check |
+| `round_polarity`: the rounding leg follows tmode instead of its complement | search (logic) | logic_bench |
 
 ## Array layout
 
@@ -122,7 +146,10 @@ The project needs these tools, which the `chip` machine provides:
 - The SKY130 kit in `$PDK_ROOT` (`sky130A`, with `sky130_fd_sc_hd`).
 - Magic, Netgen and KLayout, which signoff runs for the array's DRC, LVS and
   extraction. KLayout also draws the layout's picture.
-- Python 3 with pytest and gdstk, which `make test` installs from PyPI.
+- OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD, Yosys and OpenSTA, which take
+  the trim search through the sky130hd flow.
+- Python 3 with NumPy, and pytest, matplotlib and gdstk, which `make test` installs
+  from PyPI.
 
 ## Commands
 
@@ -137,8 +164,12 @@ On a fresh machine, from the repository's root:
 `make gmid` sweeps the gm/ID tables that the devices were sized from,
 `make comparator` records the comparator's decision time and threshold at the
 three corners, `make layout` draws the array into `build/gds`, and
-`make layout-png` remakes its picture. `make crossed` and `make mismatch` run the
-crossed corners and the 50-sample trim run, which take longer than CI allows.
+`make layout-png` remakes its picture. `make flow` takes the trim search through the
+OpenROAD flow into `build/flow`. `make curves` runs the datasheet's curve benches and
+the model bench into `build/curves`, `make datasheet-plots` draws the datasheet's
+plots from them, and `make characteristics RUN_NAME=... SIGNOFF_RUNS=...` makes its
+electrical table from a whole sign-off run. `make crossed` and `make mismatch` run
+the crossed corners and the 50-sample trim run, which take longer than CI allows.
 
 ## Files
 
@@ -147,8 +178,10 @@ crossed corners and the 50-sample trim run, which take longer than CI allows.
 | `spice/` | one block a file: `fq_core`, `fq_dac`, `fq_array`, `fq_comparator`; the logic wrapper `fq_logic`; the top level `fraquil` |
 | `rtl/` | the trim search `fq_trim_sar.sv` and its d_cosim pin wrapper |
 | `layout/` | the gdstk script of the array and the script of its picture |
-| `benches/` | ngspice decks, the trim and noise command benches, the array's noise deck, the logic testbench, the gm/ID sweep |
+| `benches/` | ngspice decks, the trim, noise and model command benches, the array's noise deck, the logic testbench, the gm/ID sweep, the datasheet's curve decks |
+| `model/` | the Python model of errors and noise: noise integrator, mismatch estimates, trim yield over many chips |
+| `flow/` | the OpenROAD flow of the trim search on sky130hd: script, design configuration, SDC |
 | `signoff/` | the configurations of the whole circuit and of the drawn array, the locked limits' copies, `pending` |
 | `corners/` | the crossed-corner configuration and the summaries of the crossed and mismatch runs |
-| `tests/` | unit tests of the command benches' measurements, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossed corners, the array's picture |
+| `tests/` | unit tests of the benches' measurements, the model, the flow script and the datasheet scripts, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet with its plots and table generator, design review, design failures, crossed corners, the array's picture |
