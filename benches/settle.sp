@@ -8,24 +8,38 @@
 * settle follows the chip's rule: high from power-up until 10 us after the
 * later of the ramp's end and the enable. In the exit case the tester holds test
 * mode at the trimmed code after a finished search, where the logic has already turned
-* the rounding leg on, lets go of the pad, and drops tmode and settle together.
+* the rounding leg on, lets go of the pad, and drops tmode and settle together. In the
+* re-entry case a trimmed chip in normal mode enters test mode again without trst_n, so the
+* logic keeps its code and rounding leg, and leaves it as in the exit case. The second
+* pulses on settle, tmode and the pad come from sources of their own, which stay at 0
+* in the other cases.
 .param tramp = 1u
 .param ten = 20u
 .param en_follow = 0
 .param exit_case = 0
 .param texit = 40u
 .param tsettle = {exit_case ? texit : max(tramp, ten) + 10u}
+.param reentry = 0
+.param tenter = 30u
+.param treexit = 70u
 Vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Vload vload 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Ven en_src 0 dc {vdd} pwl(0 0 {tramp} {en_follow*vdd} {ten} {en_follow*vdd} {ten + 2n} {vdd})
 Ren en_src en 1k
-Vsettle settle_src 0 dc 0 pwl(0 0 {tramp} {vdd} {tsettle} {vdd} {tsettle + 2n} 0)
+Vsettle settle_src settle_again dc 0 pwl(0 0 {tramp} {vdd} {tsettle} {vdd} {tsettle + 2n} 0)
+Vsettle_again settle_again 0 dc 0 pwl(0 0 {tenter} 0 {tenter + 2n} {reentry*vdd} {treexit} {reentry*vdd}
++ {treexit + 2n} 0)
 Rsettle settle_src settle 1k
-Vtmode tmode_src 0 dc 0 pwl(0 0 2u 0 2.002u {exit_case*vdd} {texit} {exit_case*vdd} {texit + 2n} 0)
+Vtmode tmode_src tmode_again dc 0 pwl(0 0 2u 0 2.002u {exit_case*vdd} {texit} {exit_case*vdd}
++ {texit + 2n} 0)
+Vtmode_again tmode_again 0 dc 0 pwl(0 0 {tenter} 0 {tenter + 2n} {reentry*vdd} {treexit} {reentry*vdd}
++ {treexit + 2n} 0)
 Rtmode tmode_src tmode 1k
 
 * TESTER ON THE PAD
 Ipad pad 0 dc 0 pwl(0 0 3u 0 4u {exit_case*20u} {texit - 3u} {exit_case*20u} {texit - 2u} 0)
+Ipad_again pad 0 dc 0 pwl(0 0 {tenter + 1u} 0 {tenter + 2u} {reentry*20u} {treexit - 3u} {reentry*20u}
++ {treexit - 2u} 0)
 Cpad pad 0 50p
 Rpad pad 0 10Meg
 
@@ -57,7 +71,7 @@ setscale output
 wrdata settle_finals.data finals
 
 * TRANSIENTS
-foreach case 1 2 3 4
+foreach case 1 2 3 4 5
   if $case = 1
     alterparam tramp = 1u
     alterparam ten = 20u
@@ -91,6 +105,16 @@ foreach case 1 2 3 4
     set stop = 100u
     set name = tmode_exit
   end
+  if $case = 5
+    alterparam tramp = 1u
+    alterparam ten = 1.001u
+    alterparam en_follow = 1
+    alterparam exit_case = 0
+    alterparam reentry = 1
+    set start = 70u
+    set stop = 130u
+    set name = tmode_reentry
+  end
   reset
   tran 20n $stop 0 50n
   wrdata settle_{$name}.data v(en) v(settle) v(tmode) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
@@ -115,8 +139,8 @@ foreach case 1 2 3 4
     echo "{$name}_us = $&settle_us"
   end
 
-  * The exit case also gives its largest departure from the final value.
-  if $case = 4
+  * The exit cases also give their largest departure from the final value.
+  if $case > 3
     echo "{$name}_peak_pct = $&peak"
   end
 end
