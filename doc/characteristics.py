@@ -27,6 +27,7 @@ PARAMETERS = {
     "settle_ramp_1us": "Settling to 1% after a 1 us supply ramp",
     "settle_ramp_100us": "Settling to 1% after a 100 us supply ramp",
     "settle_tmode_exit": "Settling to 1% after leaving test mode",
+    "settle_tmode_reentry": "Settling to 1% after a second visit to test mode",
     "supply_current": "Supply current, normal mode, outputs and comparator excluded",
     "startup": "Core start-up to 1% after 1 us and 100 us supply ramps",
     "core_loop": "Core positive-feedback loop gain, peak",

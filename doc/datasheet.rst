@@ -192,7 +192,8 @@ The tester must also keep to these rules:
   only through the bypass.
 - tmode and trst_n change at least 100 ns away from a rising tclk edge.
 - A second entry into test mode keeps the result, and a new search needs a trst_n
-  pulse.
+  pulse. Leaving test mode after a second entry settles as the first exit does (row
+  ``settle_tmode_reentry``).
 
 Trimmed current over temperature
 --------------------------------

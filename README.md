@@ -28,7 +28,7 @@ The array (fq_array) is drawn, and every bench simulates its Magic extraction
 simulated from their schematics with estimated wire loads. signoff therefore labels
 the rows of `signoff/fraquil.toml` "met on the schematic", since not every block has
 a layout. The figures below come from one `bash .ci/run` on a clean clone of commit
-502e55c with a copy of the shared folder beside it, empty HOME and CI=true (tables
+a8e3b90 with a copy of the shared folder beside it, empty HOME and CI=true (tables
 `build/signoff/fraquil/spec/table.md` and `build/signoff/fq_array/spec/table.md`).
 The corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V,
 -30 C) and fast (ff, resistors and capacitors low, 1.98 V, 85 C). The trim and
@@ -48,6 +48,7 @@ function rows run at 27 C at each corner, as the production trim does.
 | settle_ramp_1us | 20 us | 5.5 | 6.5 | 6.1 |
 | settle_ramp_100us | 20 us | 0 | 0 | 0 |
 | settle_tmode_exit (own row): tmode and settle falling together | 20 us | 0 | 0 | 0 |
+| settle_tmode_reentry (own row): test mode entered again without trst_n, then left | 20 us | 0 | 0 | 0 |
 | supply_current: normal mode, outputs and comparator excluded | 160 uA | 64.0 | | |
 | startup: core after 1 us and 100 us ramps | 20 us | 4.4 | 1.9 | 5.3 |
 | core_loop: peak loop gain | 1 | 0.52 | 0.51 | 0.53 |
@@ -61,14 +62,16 @@ function rows run at 27 C at each corner, as the production trim does.
 
 The noise row adds R_f's thermal noise explicitly, because the kit's res_xhigh_po
 makes none in ngspice. Without it the same runs read 5.06, 4.37 and 5.83 nA
-(a difference under 0.01 nA at each corner). The settle_ramp_100us and settle_tmode_exit rows read
-0 because every output is already within 1% when the ramp ends or test mode is left.
+(a difference under 0.01 nA at each corner). The settle_ramp_100us, settle_tmode_exit
+and settle_tmode_reentry rows read 0 because every output is already within 1% when
+the ramp ends or test mode is left. Leaving test mode moves the outputs by at most
+0.070% (slow), after the first visit and after a second one alike.
 Both configurations end in SIGNOFF PASS, and `signoff/pending` is empty.
 `signoff run signoff/fq_array.toml` passes DRC (KLayout and Magic), LVS, extraction,
 array_noise and its planted fault, and `signoff run signoff/fraquil.toml` passes its
-19 spec items and its three planted faults. The whole run took 12 min 58 s and 83
-CPU-minutes on 8 cores. The previous CI run, of commit ccf8e19, gave the same figures
-for every row that both runs hold.
+20 spec items and its three planted faults. The whole run took 14 min 6 s and 86
+CPU-minutes on 8 cores. The CI runs of commits ccf8e19 and 502e55c gave the same
+figures, to four significant digits, for every row that they hold.
 
 The model bench (`benches/model.py`, tt only) finds code 28 by operating points,
 simulates the blocks at the corner with 20 fixed-seed samples of mismatch and process,
