@@ -40,7 +40,7 @@ signoff: logic layout
 # LAYOUT
 .PHONY: layout layout-png
 
-$(BUILD)/gds/fq_array.gds: layout/fq_array.py
+$(BUILD)/gds/fq_array.gds: layout/fq_array.py layout/devices.py
 	$(PYTHON) -m pip install -q --disable-pip-version-check gdstk
 	$(PYTHON) layout/fq_array.py --out $@
 
