@@ -3,7 +3,7 @@ BUILD := build
 CONFIG := signoff/fraquil.toml
 ARRAY_CONFIG := signoff/fq_array.toml
 
-.PHONY: all deps logic logic-bench gmid main comparator signoff unit test clean
+.PHONY: all deps logic logic-bench gmid main comparator tclk signoff unit test clean
 
 all: logic layout
 
@@ -32,6 +32,17 @@ comparator: logic layout
 	  done; \
 	done
 
+# The search at tclk from 100 kHz to 2 MHz at each corner, outside CI. A missed row is a
+# result here, so the exit is not read, but a run that printed no code fails the target.
+TCLK_PERIODS := 10u,5u,2u,1u,666.7n,500n
+TCLK_OUT ?= $(BUILD)/tclk
+
+tclk: logic layout
+	-signoff sim $(CONFIG) function --corner tt,slow,fast --at tclk_period=$(TCLK_PERIODS) -j 2 \
+	  --out $(TCLK_OUT) > $(TCLK_OUT).log 2>&1
+	cat $(TCLK_OUT).log
+	! grep -q "| not measured" $(TCLK_OUT)/spec/table.md
+
 # SIGN-OFF
 signoff: logic layout
 	signoff run $(ARRAY_CONFIG)
@@ -44,7 +55,11 @@ $(BUILD)/gds/fq_array.gds: layout/fq_array.py layout/devices.py
 	$(PYTHON) -m pip install -q --disable-pip-version-check gdstk
 	$(PYTHON) layout/fq_array.py --out $@
 
-layout: $(BUILD)/gds/fq_array.gds
+$(BUILD)/gds/fq_dac.gds: layout/fq_dac.py layout/devices.py
+	$(PYTHON) -m pip install -q --disable-pip-version-check gdstk
+	$(PYTHON) layout/fq_dac.py --out $@
+
+layout: $(BUILD)/gds/fq_array.gds $(BUILD)/gds/fq_dac.gds
 
 # The picture is committed; KLayout draws it from the GDS.
 layout-png: $(BUILD)/gds/fq_array.gds
@@ -118,7 +133,7 @@ logic-bench: $(BUILD)/logic/fq_trim_sar_tb.vvp
 # while a row that signoff could not measure (a crash, or no figure printed) fails the
 # target. The commit and the working tree's state are written before the runs start.
 CROSSED_CONFIG := corners/crossed.toml
-CROSSED_BENCHES := startup loop comparator_dc compliance function noise
+CROSSED_BENCHES := startup loop comparator_dc compliance function noise settle
 CROSSED_CORNERS := sf_1v62_cold sf_1v62_hot sf_1v98_cold sf_1v98_hot \
   fs_1v62_cold fs_1v62_hot fs_1v98_cold fs_1v98_hot ss_1v62_hot ff_1v62_cold \
   ff_rchigh_1v62 ff_rchigh_1v98 ss_rclow_1v62 ss_rclow_1v98

@@ -6,13 +6,28 @@
 Vsup vdd 0 {vdd}
 Vload vload 0 {vdd}
 
+* SCHEDULE
+* The first of seven rising tclk edges comes at 10 us and done rises on the seventh. The
+* configuration register is loaded 5 us after done, test mode is left 10 us after done, and
+* the outputs are read 50 us later. The tester lets go of the pad 3 us after the exit.
+.param tclk_period = 10u
+.param t_done = {10u + 6*tclk_period}
+.param t_load = {t_done + 5u}
+.param t_exit = {t_done + 10u}
+.param t_release = {t_exit + 3u}
+.param t_read = {t_exit + 50u}
+.csparam t_done = {t_done}
+.csparam t_exit = {t_exit}
+.csparam t_read = {t_read}
+.csparam t_stop = {t_read + 10u}
+
 * PIN DRIVERS
 * The tester drops settle with tmode, so the outputs are read as test mode leaves them.
 Ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
-Vsettle settle_src 0 pwl(0 {vdd} 80u {vdd} 80.002u 0)
-Vtmode tmode_src 0 pwl(0 0 2u 0 2.002u {vdd} 80u {vdd} 80.002u 0)
+Vsettle settle_src 0 pwl(0 {vdd} {t_exit} {vdd} {t_exit + 2n} 0)
+Vtmode tmode_src 0 pwl(0 0 2u 0 2.002u {vdd} {t_exit} {vdd} {t_exit + 2n} 0)
 Vtrst trst_src 0 pwl(0 0 5u 0 5.002u {vdd})
-Vtclk tclk_src 0 pulse(0 {vdd} 10u 2n 2n 5u 10u)
+Vtclk tclk_src 0 pulse(0 {vdd} 10u 2n 2n {tclk_period/2} {tclk_period})
 Ren en_src en 1k
 Rsettle settle_src settle 1k
 Rtmode tmode_src tmode 1k
@@ -20,19 +35,25 @@ Rtrst trst_src trst_n 1k
 Rtclk tclk_src tclk 1k
 
 * TESTER ON THE PAD
-* The tester lets go of the pad before tmode falls.
-Ipad pad 0 pwl(0 0 3u 0 4u 20u 77u 20u 78u 0)
+* The tester still draws its current as tmode falls, and lets go 3 us later.
+Ipad pad 0 pwl(0 0 3u 0 4u 20u {t_release} 20u {t_release + 1u} 0)
 Cpad pad 0 50p
 Rpad pad 0 10Meg
 
 * CONFIGURATION REGISTER
-* The found code is copied back to code_in, as the chip's register will hold it.
-Xreg0 code_out0 0 0 vdd vdd code_in0 sky130_fd_sc_hd__buf_1
-Xreg1 code_out1 0 0 vdd vdd code_in1 sky130_fd_sc_hd__buf_1
-Xreg2 code_out2 0 0 vdd vdd code_in2 sky130_fd_sc_hd__buf_1
-Xreg3 code_out3 0 0 vdd vdd code_in3 sky130_fd_sc_hd__buf_1
-Xreg4 code_out4 0 0 vdd vdd code_in4 sky130_fd_sc_hd__buf_1
-Xreg5 code_out5 0 0 vdd vdd code_in5 sky130_fd_sc_hd__buf_1
+* The chip's register, reset at power-up to code 32, takes code_out on the controller's load
+* strobe between done and the exit, so leaving test mode changes no code.
+Vpor por_src 0 pwl(0 0 0.5u 0 0.502u {vdd})
+Vload_code load_src 0 pwl(0 0 {t_load} 0 {t_load + 2n} {vdd} {t_load + 1u} {vdd}
++ {t_load + 1.002u} 0)
+Rpor por_src por_n 1k
+Rload_code load_src load 1k
+Xreg0 load code_out0 por_n 0 0 vdd vdd code_in0 sky130_fd_sc_hd__dfrtp_1
+Xreg1 load code_out1 por_n 0 0 vdd vdd code_in1 sky130_fd_sc_hd__dfrtp_1
+Xreg2 load code_out2 por_n 0 0 vdd vdd code_in2 sky130_fd_sc_hd__dfrtp_1
+Xreg3 load code_out3 por_n 0 0 vdd vdd code_in3 sky130_fd_sc_hd__dfrtp_1
+Xreg4 load code_out4 por_n 0 0 vdd vdd code_in4 sky130_fd_sc_hd__dfrtp_1
+Xreg5 load code_out5 por_n 0 0 vdd vdd code_in5 sky130_fd_sc_hd__dfstp_1
 
 * DUT
 Xtop vdd 0 en settle tmode tclk trst_n code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
@@ -43,25 +64,42 @@ Xtop vdd 0 en settle tmode tclk trst_n code_in0 code_in1 code_in2 code_in3 code_
 
 .control
 set num_threads=1
-save v(vdd) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(done) v(xtop.xbias.xarray.vgm) v(xtop.xbias.xarray.vgf) v(out0) v(out7) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
-tran 50n 140u
+save v(vdd) v(pad) v(code_in0) v(code_in1) v(code_in2) v(code_in3) v(code_in4) v(code_in5) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(done) v(xtop.xbias.xarray.vgm) v(xtop.xbias.xarray.vgf) v(out0) v(out7) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
+tran 50n $&t_stop
 
 * FOUND CODE
-meas tran supply find v(vdd) at=130u
+meas tran supply find v(vdd) at=$&t_read
 let code = 0
 foreach bit 0 1 2 3 4 5
-  meas tran level find v(code_out$bit) at=130u
+  meas tran level find v(code_out$bit) at=$&t_read
   if level > supply/2
     let code = code + 2^$bit
   end
 end
-meas tran done_level find v(done) at=130u
+meas tran done_level find v(done) at=$&t_read
 print code
+
+* REGISTER
+* The register holds its reset code at done and the found code at the exit.
+let reset_code = 0
+let loaded = 0
+foreach bit 0 1 2 3 4 5
+  meas tran level find v(code_in$bit) at=$&t_done
+  if level > supply/2
+    let reset_code = reset_code + 2^$bit
+  end
+  meas tran level find v(code_in$bit) at=$&t_exit
+  if level > supply/2
+    let loaded = loaded + 2^$bit
+  end
+end
+print reset_code
+print loaded
 
 * OUTPUTS
 let worst = 0
 foreach k 0 1 2 3 4 5 6 7
-  meas tran current avg i(vs$k) from=130u to=140u
+  meas tran current avg i(vs$k) from=$&t_read to=$&t_stop
   let ua = -current*1e6
   echo "i$k = $&ua"
   let error = abs(ua - 20)/20*100
@@ -70,18 +108,42 @@ foreach k 0 1 2 3 4 5 6 7
   end
 end
 
+* EXIT WITH THE PAD HELD
+meas tran pad_low min v(pad) from=$&t_exit to=$&t_stop
+let pad_min_mv = pad_low*1000
+echo "pad_min_mv = $&pad_min_mv"
+let departure = 0
+foreach k 0 1 2 3 4 5 6 7
+  meas tran final avg i(vs$k) from=$&t_read to=$&t_stop
+  meas tran highest max i(vs$k) from=$&t_exit to=$&t_read
+  meas tran lowest min i(vs$k) from=$&t_exit to=$&t_read
+  let above = abs(highest - final)/abs(final)*100
+  let below = abs(lowest - final)/abs(final)*100
+  if above > departure
+    let departure = above
+  end
+  if below > departure
+    let departure = below
+  end
+end
+echo "exit_departure_pct = $&departure"
+
 * FILTER CHECK
-meas tran vgm avg v(xtop.xbias.xarray.vgm) from=130u to=140u
-meas tran vgf avg v(xtop.xbias.xarray.vgf) from=130u to=140u
+meas tran vgm avg v(xtop.xbias.xarray.vgm) from=$&t_read to=$&t_stop
+meas tran vgf avg v(xtop.xbias.xarray.vgf) from=$&t_read to=$&t_stop
 let offset_mv = (vgf - vgm)*1000
 print offset_mv
 if done_level < supply/2
   echo "function: the search did not finish"
 else
-  if abs(offset_mv) > 1 or vgf < 0 or vgf > supply or vgm < 0 or vgm > supply
-    echo "function: filter node outside its range, no figure"
+  if abs(loaded - code) > 0.5
+    echo "function: the register holds $&loaded at the exit, not the found code"
   else
-    echo "error_pct = $&worst"
+    if abs(offset_mv) > 1 or vgf < 0 or vgf > supply or vgm < 0 or vgm > supply
+      echo "function: filter node outside its range, no figure"
+    else
+      echo "error_pct = $&worst"
+    end
   end
 end
 .endc

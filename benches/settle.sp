@@ -78,6 +78,7 @@ foreach case 1 2 3 4 5
     alterparam en_follow = 0
     set start = 20u
     set stop = 80u
+    set release = 30u
     set name = enable
   end
   if $case = 2
@@ -86,6 +87,7 @@ foreach case 1 2 3 4 5
     alterparam en_follow = 1
     set start = 1u
     set stop = 60u
+    set release = 11.001u
     set name = ramp_1us
   end
   if $case = 3
@@ -94,6 +96,7 @@ foreach case 1 2 3 4 5
     alterparam en_follow = 1
     set start = 100u
     set stop = 160u
+    set release = 110.001u
     set name = ramp_100us
   end
   if $case = 4
@@ -137,6 +140,21 @@ foreach case 1 2 3 4 5
   let settle_us = worst*1e6
   if $filter_ok = 1
     echo "{$name}_us = $&settle_us"
+  end
+
+  * ERROR WHEN SETTLE FALLS
+  * Whatever error is left when the bypass opens decays with R_f C_f, near 1 ms.
+  if $case < 4
+    let release_worst = 0
+    foreach k 0 1 2 3 4 5 6 7
+      meas tran at_release find i(vs$k) at=$release
+      let final = {$final_plot}.finals[$k]
+      let release_error = abs(-at_release - final)/abs(final)*100
+      if release_error > release_worst
+        let release_worst = release_error
+      end
+    end
+    echo "{$name}_release_pct = $&release_worst"
   end
 
   * The exit cases also give their largest departure from the final value.
