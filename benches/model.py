@@ -28,24 +28,23 @@ CHIPS = 10000
 CHIP_SEED = 1
 
 # CONDITIONS
+# The blocks decks are written for these.
 SEARCH_VDD = 1.8
-SEARCH_TEMP = 27
 SUPPLIES = (1.62, 1.8, 1.98)
 DRIFT_TEMPS = {"cold": -30, "hot": 85}
 PAD_UA = 20.0
 OFFSET_SPAN = 0.01  # tester's share of the test current, either side of it
-THRESHOLD_STEPS = 10
 NOISE_SWEEP = "dec 20 1k 10meg"
 
 # NAMES IN THE DECKS
-BLOCKS = "xblocks"
-LEG_CASCODES = ("xmbc", "xmd0c", "xmd1c", "xmd2c", "xmd3c", "xmd4c", "xmd5c", "xmrc")
-LEG_MODEL = "msky130_fd_pr__pfet_01v8_lvt"
-COPY_CASCODE = "xmcc"
 SWITCHES = {".param MC_MM_SWITCH=0": ".param MC_MM_SWITCH=1",
             ".param MC_PR_SWITCH=0": ".param MC_PR_SWITCH=1"}
 OPTION_SEED = re.compile(r"(?i)^(\.option\b.*\bseed=)(\d+)\b")
-SINK_GROUPS = ("bottom", "resistors", "cascode")
+ARRAY_PORTS = {"iin": "im_array", "icas": "icas_array", "tout": "tout",
+               **{f"out{k}": f"out{k}" for k in range(8)}}  # array pin: node of the decks
+UNIT_DRAINS = tuple(f"out{k}" for k in range(8)) + ("vgm",)
+DECKS = fqbench.ROOT / "benches" / "model"
+PLACEHOLDER = re.compile(r"\$([A-Z][A-Z_]*)\b")
 
 
 # SAMPLE HEADER
@@ -83,10 +82,6 @@ def subckt_devices(text, cell):
     return devices
 
 
-def _channel(model, nodes):
-    return [nodes[0], nodes[2]] if "fet" in model else nodes[:2]
-
-
 def unit_devices(devices, drain):
     """The cascode, bottom fingers and source resistors of the unit whose drain is drain.
 
@@ -119,24 +114,73 @@ def unit_devices(devices, drain):
     return {"bottom": bottom, "resistors": sorted(resistors), "cascode": cascodes}
 
 
-def bias_line_devices(devices, cascodes):
-    """Devices of the cascode bias line: everything reached from icas and vcas through
-    channels and resistors, and gates on those nodes, but not the unit cascodes."""
-    nodes = {"icas", "vcas"}
-    members = set()
-    while True:
-        found = set()
-        for name, (model, terminals) in devices.items():
-            if name in members or name in cascodes:
-                continue
-            channel = _channel(model, terminals)
-            if nodes & set(channel) or ("fet" in model and terminals[1] in nodes):
-                found.add(name)
-        if not found:
+def resistor_chain(devices, start, end):
+    """The res_high_po strips of a series chain from node start to node end, in order."""
+    chain = []
+    node = start
+    while node != end:
+        touching = [name for name, (model, nodes) in devices.items()
+                    if "res_high_po" in model and node in nodes[:2] and name not in chain]
+        if len(touching) != 1:
+            raise fqbench.BenchError(f"{len(touching)} res_high_po strips at node {node}")
+        chain.append(touching[0])
+        first, second = devices[touching[0]][1][:2]
+        node = second if first == node else first
+    return chain
+
+
+def gates_on(devices, node):
+    """Transistors with their gate on node."""
+    found = sorted(name for name, (model, nodes) in devices.items()
+                   if "fet" in model and nodes[1] == node)
+    if not found:
+        raise fqbench.BenchError(f"no gate on {node}")
+    return found
+
+
+def array_map(devices, drains=UNIT_DRAINS):
+    """The array's devices that the noise model reads: every unit's cascode, bottom fingers
+    and each finger's strips, the cascode bias line and its gates, and the gates on vgf."""
+    units = {}
+    for drain in drains:
+        unit = unit_devices(devices, drain)
+        units[drain] = {
+            "cascode": unit["cascode"][0],
+            "fingers": [(finger, resistor_chain(devices, devices[finger][1][2], "vss"))
+                        for finger in unit["bottom"]],
+        }
+    replicas = [name for name, (model, nodes) in devices.items()
+                if "nfet" in model and nodes[0] == nodes[1] == "icas"]
+    if len(replicas) != 1:
+        raise fqbench.BenchError(f"{len(replicas)} diodes on icas")
+    replica = replicas[0]
+    return {
+        "nodes": {name: nodes for name, (model, nodes) in devices.items() if "fet" in model},
+        "units": units,
+        "replica": replica,
+        "bias_resistors": resistor_chain(devices, devices[replica][1][2], "vss"),
+        "line_resistors": resistor_chain(devices, "icas", "vcas"),
+        "line_gates": gates_on(devices, "vcas"),
+        "filter_gates": gates_on(devices, "vgf"),
+    }
+
+
+def device_lines(text, cell):
+    """Model and parameters of each kit device of a subcircuit, as written."""
+    lines = {}
+    inside = False
+    for line in fqbench.logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
             break
-        members |= found
-        nodes |= {node for name in found for node in _channel(*devices[name])} - {"vss", "vdd"}
-    return sorted(members)
+        elif inside:
+            models = [index for index, word in enumerate(words)
+                      if word.startswith("sky130_fd_pr__")]
+            if models:
+                lines[words[0].lower()] = " ".join(words[models[0]:])
+    return lines
 
 
 # NOISE RESULTS
@@ -209,248 +253,23 @@ def read_density(path):
 
 
 # DECKS
-def state_lines(code, round_on, test_mode, supply):
-    """Control lines that set the supply, the pins and the tester for one state.
+def fill(name, values):
+    """A deck of benches/model with its $NAMES filled in. A name left without a value fails."""
+    text = (DECKS / name).read_text()
 
-    code may be a number or a shell variable of the deck.
-    """
-    high = f"{supply:g}"
-    test_level = high if test_mode else "0"
-    return [
-        f"alter vsup dc = {high}",
-        f"alter ven dc = {high}",
-        f"alter vtmode dc = {test_level}",
-        f"alter vsettle dc = {test_level}",
-        f"alter vcrnd dc = {high if round_on else '0'}",
-        f"alter vpad_on dc = {1 if test_mode else 0}",
-        "foreach k 0 1 2 3 4 5",
-        f"  let level = (floor({code}/2^$k) - 2*floor({code}/2^($k+1)))*{high}",
-        "  alter vc$k dc = $&level",
-        "end",
-    ]
+    def value(match):
+        key = match.group(1)
+        if key in ("ROOT", "PDK_ROOT"):
+            return match.group(0)
+        if key not in values:
+            raise fqbench.BenchError(f"{name}: no value for ${key}")
+        return str(values[key])
+
+    return fqbench.expand(PLACEHOLDER.sub(value, text))
 
 
 def supply_tag(supply):
     return f"v{round(supply * 100)}"
-
-
-def echo(name, expression):
-    return [f"let value = {expression}", f'echo "{name} = $&value"']
-
-
-def leg_vector(cascode):
-    return f"@m.{BLOCKS}.xdac.{cascode}.{LEG_MODEL}[id]"
-
-
-def copy_vector():
-    return f"@m.{BLOCKS}.xcmp.{COPY_CASCODE}.{LEG_MODEL}[id]"
-
-
-def blocks_deck(env, fixture, header, code, nominal, folder):
-    """Test mode and normal mode of the bias blocks at one code, 27 C and 1.8 V.
-
-    Every deck reads the legs, the test current, the outputs and the comparator's copy in
-    one test-mode operating point, with the pad 1% above the test current so that the clamp
-    holds the sense node. The nominal deck first finds the code by dc_trim.script's
-    operating-point search, and adds the comparator's threshold by bisection, the outputs
-    at every supply and drift temperature, and the noise on vgm at the corner.
-    """
-    array = f"{BLOCKS}.xarray"
-    lines = [
-        f"* model block simulations, {'nominal' if nominal else 'mismatch sample'}",
-        f".include {header}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {fixture}",
-        f".include {fqbench.expand('$ROOT/benches/model/blocks.spice')}",
-        f".include {fqbench.expand('$ROOT/benches/code_sources.spice')}",
-        f".param code = {code}",
-        ".param round = 0",
-        "",
-        "* SUPPLIES",
-        "* The channel loads sit on the chip's supply. The ac value only names the noise input.",
-        "Vsup vdd 0 dc {vdd} ac 1",
-        "Vload vload vdd 0",
-        "",
-        "* PINS",
-        "Ven en_src 0 {vdd}",
-        "Ren en_src en 1k",
-        "Vsettle settle_src 0 {vdd}",
-        "Rsettle settle_src settle 1k",
-        "Vtmode tmode_src 0 {vdd}",
-        "Rtmode tmode_src tmode 1k",
-        "",
-        "* TESTER ON THE PAD",
-        "* The pad current follows the test current by the share pad_offset, so that the",
-        "* threshold search works on a share in every run.",
-        "Vpad_on pad_on 0 0",
-        "Vpad_offset pad_offset 0 0",
-        "Bpad pad 0 i = v(pad_on)*i(vtest)*(1 + v(pad_offset))",
-        "Cpad pad 0 50p",
-        "Rpad pad 0 10Meg",
-        "",
-        "Xblocks vdd 0 en settle tmode c0 c1 c2 c3 c4 c5 crnd pad cmp im_dac im_array icas_dac",
-        "+ icas_array tout tin out0 out1 out2 out3 out4 out5 out6 out7 fq_model_blocks",
-        "Vim im_dac im_array 0",
-        "Vicas icas_dac icas_array 0",
-        "Vtest tin tout 0",
-        "* The cascode bias current becomes a voltage of 1 V per ampere for .noise.",
-        "Hicas icas_sense 0 vicas 1",
-        f".include {fqbench.expand('$ROOT/benches/channel_loads.spice')}",
-        "",
-        ".control",
-        "set num_threads=1",
-        f"setcs sourcepath = ( $sourcepath {fqbench.ROOT} )",
-    ]
-    if nominal:
-        code = "$trim_code"
-        lines += [
-            "",
-            "* SEARCH",
-            f"set array = {array}",
-            "set supply_sources = ( vsup ven vsettle vtmode )",
-            f"source {fqbench.ROOT}/benches/dc_trim.script",
-            'echo "filter_ok = $filter_ok"',
-        ]
-
-    lines += ["", "* TEST MODE, ROUNDING LEG OFF", f"option temp={SEARCH_TEMP}"]
-    lines += state_lines(code, round_on=False, test_mode=True, supply=SEARCH_VDD)
-    lines += [f"alter vpad_offset dc = {OFFSET_SPAN}", "op"]
-    lines += echo("test_ua", "i(vtest)*1e6")
-    lines += echo("dac_test_ua", "i(vim)*1e6")
-    lines += echo("copy_ua", f"{copy_vector()}*1e6")
-    lines += echo("cmp_above", "v(cmp)")
-    for name, cascode in zip(trim_yield.LEGS, LEG_CASCODES):
-        lines += echo(f"leg_{name}_ua", f"{leg_vector(cascode)}*1e6")
-    for k in fqbench.OUTPUTS:
-        lines += echo(f"i_test_{k}", f"-i(vs{k})*1e6")
-
-    if nominal:
-        # Shell variables carry the bracket, because every op starts a new plot.
-        lines += [
-            "",
-            "* THRESHOLD",
-            f"set low = {-OFFSET_SPAN}",
-            f"set high = {OFFSET_SPAN}",
-            f"repeat {THRESHOLD_STEPS}",
-            "  let middle = ($low + $high)/2",
-            "  set middle = $&middle",
-            "  alter vpad_offset dc = $middle",
-            "  op",
-            "  let level = v(cmp)",
-            f"  if level > {SEARCH_VDD / 2}",
-            "    set low = $middle",
-            "  else",
-            "    set high = $middle",
-            "  end",
-            "end",
-        ]
-        lines += echo("trip_offset", "($low + $high)/2")
-
-    lines += ["", "* NORMAL MODE, ROUNDING LEG ON"]
-    lines += state_lines(code, round_on=True, test_mode=False, supply=SEARCH_VDD)
-    supplies = SUPPLIES if nominal else (SEARCH_VDD,)
-    step = (SUPPLIES[-1] - SUPPLIES[0]) / (len(SUPPLIES) - 1)
-    lines.append(f"dc vsup {supplies[0]} {supplies[-1]} {step:g}" if nominal else "op")
-    for index, supply in enumerate(supplies):
-        point = f"[{index}]" if nominal else ""
-        tag = supply_tag(supply)
-        for k in fqbench.OUTPUTS:
-            lines += echo(f"i_{tag}_{k}", f"-i(vs{k}){point}*1e6")
-        lines += echo(f"vgm_{tag}", f"v({array}.vgm){point}")
-        lines += echo(f"vgf_{tag}", f"v({array}.vgf){point}")
-
-    if nominal:
-        lines += ["", "* DRIFT AT THE TRIMMED CODE"]
-        lines += state_lines(code, round_on=True, test_mode=False, supply=SEARCH_VDD)
-        for tag, temp in DRIFT_TEMPS.items():
-            lines += [f"option temp={temp}", "op"]
-            for k in fqbench.OUTPUTS:
-                lines += echo(f"i_{tag}_{k}", f"-i(vs{k})*1e6")
-            lines += echo(f"vgm_{tag}", f"v({array}.vgm)")
-            lines += echo(f"vgf_{tag}", f"v({array}.vgf)")
-
-        lines += ["", "* NOISE ON THE GATE LINE AHEAD OF THE FILTER AND IN THE CASCODE BIAS CURRENT",
-                  f"option temp={float(env['SIGNOFF_TEMP']):g}"]
-        lines += state_lines(code, round_on=True, test_mode=False,
-                             supply=float(env["SIGNOFF_VDD"]))
-        lines += [
-            "set sqrnoise",
-            "set filetype=binary",
-            f"noise v({array}.vgm) vsup {NOISE_SWEEP} 1",
-            "setplot previous",
-            f"write {folder}/gate_noise.raw all",
-            f"noise v(icas_sense) vsup {NOISE_SWEEP} 1",
-            "setplot previous",
-            f"write {folder}/bias_noise.raw all",
-        ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def array_deck(env, fixture, segments, folder):
-    """The array alone at the corner: R_f, each sink's transconductance, the filter's
-    corner and each sink's noise with every device's share."""
-    lines = [
-        "* array block for the model",
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {fixture}",
-        f".include {fqbench.expand('$ROOT/benches/model/array_block.spice')}",
-        f".include {fqbench.expand('$ROOT/benches/channel_loads.spice')}",
-        "",
-        "* R_F VALUE",
-        "* A copy of R_f's segments between two sources near vgm gives its value at the corner.",
-        fqbench.filter_resistor_copy(segments),
-        "Xrf_copy rf_a rf_b 0 fq_rf_copy",
-        "Vrf_a rf_a 0 0.9",
-        "Vrf_b rf_b 0 0.89",
-        "",
-        "* CASCODE BIAS PROBE",
-        "* An ac current into icas, switched on after the noise runs, gives the transfer from",
-        "* the cascode bias current to each sink.",
-        "Iprobe icas 0 dc 0 ac 0",
-        "",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let level = v(xarray.vgm)",
-        f"let high = level + {fqbench.RF_PROBE_MV / 2000}",
-        f"let low = level - {fqbench.RF_PROBE_MV / 2000}",
-        "alter vrf_a dc = $&high",
-        "alter vrf_b dc = $&low",
-        "op",
-    ]
-    lines += echo("rf_ohm", "(v(rf_a) - v(rf_b))/i(vrf_b)")
-    lines += echo("vgm_normal", "v(xarray.vgm)")
-    lines += echo("vgf_normal", "v(xarray.vgf)")
-    for k in fqbench.OUTPUTS:
-        lines += echo(f"i_normal_{k}", f"-i(vs{k})*1e6")
-
-    lines += ["", "* TRANSCONDUCTANCE, vgf TO EACH SINK", "dc iref 19.8u 20.2u 0.2u"]
-    for k in fqbench.OUTPUTS:
-        lines += echo(f"gm_{k}", f"(i(vs{k})[0] - i(vs{k})[2])/(v(xarray.vgf)[2] - v(xarray.vgf)[0])")
-
-    lines += [
-        "", "* GATE FILTER",
-        "ac dec 20 1 100k",
-        "let ratio = mag(v(xarray.vgf)/v(xarray.vgm))",
-        "meas ac corner_hz when ratio = 0.70710678",
-    ]
-    lines += echo("filter_low_ratio", "ratio[0]")
-
-    lines += ["", "* SINK NOISE", "set sqrnoise", "set filetype=binary"]
-    for k in fqbench.OUTPUTS:
-        lines += [f"noise v(sense{k}) iref {NOISE_SWEEP} 1", "setplot previous",
-                  f"write {folder}/sink_noise_{k}.raw all"]
-
-    lines += ["", "* CASCODE BIAS CURRENT TO EACH SINK",
-              "alter @iref[acmag] = 0", "alter @iprobe[acmag] = 1", f"ac {NOISE_SWEEP}"]
-    for k in fqbench.OUTPUTS:
-        lines.append(f"let transfer{k} = mag(i(vs{k}))*mag(i(vs{k}))")
-    lines.append(f"wrdata {folder}/bias_transfer.txt "
-                 + " ".join(f"transfer{k}" for k in fqbench.OUTPUTS))
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def circuit_noise_deck(env, fixture, code, segments, folder):
@@ -508,9 +327,11 @@ def same_points(frequency, reference, what):
 
 # RUNS
 def run_blocks(env, fixture, folder):
-    """Nominal blocks: the code, legs, ratios, threshold, supplies, drift and noise sources."""
-    figures = fqbench.run(folder, "blocks", blocks_deck(env, fixture, env["SIGNOFF_HEADER"],
-                                                        trim_yield.RESET_CODE, True, folder))
+    """Nominal blocks: the code, legs, ratios, threshold, supplies and drift."""
+    deck = fill("blocks_nominal.sp", {
+        "SIGNOFF_HEADER": env["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
+        "FIXTURE": fixture, "CODE": trim_yield.RESET_CODE})
+    figures = fqbench.run(folder, "blocks", deck)
     if fqbench.need(figures, "filter_ok") != 1:
         raise fqbench.BenchError("blocks: the filter check failed in the search")
     code = int(fqbench.need(figures, "code"))
@@ -541,8 +362,6 @@ def run_blocks(env, fixture, folder):
         currents = np.array(fqbench.output_currents(figures, tag))
         nominal["drift_pct"][tag] = (currents.mean() / nominal["sinks"].mean() - 1) * 100
 
-    nominal["gate_noise"] = take_spectra(folder / "gate_noise.raw")
-    nominal["bias_noise"] = take_spectra(folder / "bias_noise.raw")
     return nominal
 
 
@@ -553,35 +372,133 @@ def run_samples(env, fixture, folder, code):
     for seed in SAMPLE_SEEDS:
         header = folder / f"header_sample{seed}.spice"
         header.write_text(sample_header(header_text, seed))
-        deck = blocks_deck(env, fixture, header, code, False, folder)
+        deck = fill("blocks_sample.sp", {"SIGNOFF_HEADER": header,
+                                         "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
+                                         "FIXTURE": fixture, "CODE": code})
         samples.append(block_readings(fqbench.run(folder, f"sample{seed}", deck)))
     return samples
 
 
-def run_array(env, fixture, segments, folder):
-    """The array block: R_f, the filter's corner, each sink's transconductance and noise,
-    and the transfer from the cascode bias current to each sink."""
-    figures = fqbench.run(folder, "array", array_deck(env, fixture, segments, folder))
+def op_device(figures, name):
+    """A transistor of the operating point as the noise model's Device."""
+    def read(quantity):
+        return fqbench.need(figures, f"{quantity}_{name}")
+    return noise.Device(gm=read("gm"), gmb=read("gmbs"), gds=read("gds"), current=read("id"),
+                        source_capacitance=read("css") + read("capbs"),
+                        drain_capacitance=read("cdd") + read("capbd"))
+
+
+def terminal_voltages(figures, nodes):
+    """Drain, gate and source voltages of a transistor at the operating point. The kit's
+    devices have inner source and drain nodes, so their own vgs and vds miss the contacts'
+    drop."""
+    def level(node):
+        return 0.0 if node == "vss" else fqbench.need(figures, f"v_{ARRAY_PORTS.get(node, node)}")
+    if nodes[3] != "vss":
+        raise fqbench.BenchError(f"a body on {nodes[3]}, not vss")
+    return tuple(level(node) for node in nodes[:3])
+
+
+def run_operating_point(env, fixture, segments, folder, code, layout):
+    """The bias blocks in normal mode at the code: every device that the noise model reads."""
+    fingers = [finger for unit in layout["units"].values() for finger, _ in unit["fingers"]]
+    transistors = sorted({layout["replica"], *fingers, *layout["line_gates"],
+                          *layout["filter_gates"]})
+    resistors = sorted({strip for unit in layout["units"].values()
+                        for _, strips in unit["fingers"] for strip in strips}
+                       | set(layout["bias_resistors"]) | set(layout["line_resistors"]))
+    nodes = {node for name in transistors for node in layout["nodes"][name]} - {"vss"}
+    deck = fill("operating_point.sp", {
+        "SIGNOFF_HEADER": env["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
+        "FIXTURE": fixture, "CODE": code, "RF_COPY": fqbench.filter_resistor_copy(segments),
+        "TRANSISTORS": " ".join(transistors), "RESISTORS": " ".join(resistors),
+        "NODES": " ".join(sorted(nodes - set(ARRAY_PORTS))),
+        "PORTS": " ".join(sorted(ARRAY_PORTS[node] for node in nodes & set(ARRAY_PORTS)))})
+    figures = fqbench.run(folder, "operating_point", deck)
     fqbench.check_filter(figures, "normal", float(env["SIGNOFF_VDD"]))
-    array = {
-        "filter_ohm": fqbench.need(figures, "rf_ohm"),
-        "corner_hz": fqbench.need(figures, "corner_hz"),
-        "transconductance": [fqbench.need(figures, f"gm_{k}") for k in fqbench.OUTPUTS],
-        "sink_noise": [take_spectra(folder / f"sink_noise_{k}.raw") for k in fqbench.OUTPUTS],
-    }
-    if not 1e3 < array["filter_ohm"] < 1e9:
-        raise fqbench.BenchError(f"R_f read as {array['filter_ohm']} Ohm")
-    if not 0.99 < fqbench.need(figures, "filter_low_ratio") <= 1.001:
-        raise fqbench.BenchError("the gate filter does not pass its low end")
-    try:
-        table = np.loadtxt(folder / "bias_transfer.txt", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise fqbench.BenchError(f"bias_transfer.txt: {error}") from error
-    if table.shape[1] != 2 * len(fqbench.OUTPUTS):
-        raise fqbench.BenchError(f"bias_transfer.txt: {table.shape[1]} columns")
-    array["bias_frequency"] = table[:, 0]
-    array["bias_transfer"] = [table[:, 2 * k + 1] for k in fqbench.OUTPUTS]
-    return array
+    if not 1e3 < fqbench.need(figures, "rf_ohm") < 1e9:
+        raise fqbench.BenchError(f"R_f read as {figures['rf_ohm']} Ohm")
+    return figures
+
+
+def run_device_noise(env, folder, name, model_line, voltages):
+    """One array device alone at its terminal voltages: its small-signal figures, and its
+    drain-current density split into thermal (everything white) and flicker."""
+    drain, gate, source = voltages
+    output = folder / f"device_{name}.raw"
+    deck = fill("device_noise.sp", {
+        "SIGNOFF_HEADER": env["SIGNOFF_HEADER"], "DEVICE": model_line, "DRAIN_V": f"{drain:.6g}",
+        "GATE_V": f"{gate:.6g}", "SOURCE_V": f"{source:.6g}", "SWEEP": NOISE_SWEEP,
+        "OUTPUT": output})
+    figures = fqbench.run(folder, f"device_{name}", deck)
+    names, values = read_raw(output)
+    os.remove(output)
+    return (figures, *device_densities(names, values))
+
+
+def device_densities(names, values):
+    """Frequencies, and a device's drain-current density split into thermal (everything
+    white) and flicker, from its noise plot."""
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise fqbench.BenchError("the device's noise has no frequency or onoise_spectrum")
+    flicker = [index for index, vector in enumerate(names) if vector.endswith(".1overf")]
+    if len(flicker) != 1:
+        raise fqbench.BenchError(f"{len(flicker)} flicker spectra in the device's noise")
+    total = values[:, names.index("onoise_spectrum")]
+    flicker = values[:, flicker[0]]
+    if np.any(flicker > total * (1 + 1e-9)):
+        raise fqbench.BenchError("the device's flicker noise lies above its total")
+    return values[:, 0], total - flicker, flicker
+
+
+def run_feed_noise(env, fixture, folder, code, point):
+    """Core and DAC with their outputs held at the array's voltages: the master current's
+    density by block (core, DAC, the rest) and the cascode bias current's."""
+    deck = fill("feed_noise.sp", {
+        "SIGNOFF_HEADER": env["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
+        "FIXTURE": fixture, "CODE": code, "SWEEP": NOISE_SWEEP,
+        "IM_V": f"{fqbench.need(point, 'im_v'):.6g}",
+        "ICAS_V": f"{fqbench.need(point, 'icas_v'):.6g}",
+        "TIN_V": f"{fqbench.need(point, 'tin_v'):.6g}",
+        "OUTPUT_IM": folder / "feed_im.raw", "OUTPUT_ICAS": folder / "feed_icas.raw"})
+    figures = fqbench.run(folder, "feed_noise", deck)
+    for name in ("im", "icas"):
+        held = fqbench.need(figures, f"{name}_a")
+        carried = fqbench.need(point, f"{name}_a")
+        if abs(held / carried - 1) > 0.005:
+            raise fqbench.BenchError(f"the held {name} carries {held:.4g} A against "
+                                     f"{carried:.4g} A")
+    frequency, spectra = take_spectra(folder / "feed_im.raw")
+    master = {"dac": group_spectrum(spectra, "xfeed.xdac"),
+              "core": group_spectrum(spectra, "xfeed.xcore")}
+    master["feed_other"] = np.clip(sum(spectra.values()) - master["dac"] - master["core"], 0, None)
+    bias_frequency, bias_spectra = take_spectra(folder / "feed_icas.raw")
+    same_points(bias_frequency, frequency, "the cascode bias current's noise")
+    return frequency, master, np.sum(list(bias_spectra.values()), axis=0)
+
+
+def run_devices(env, folder, layout, lines, point):
+    """Every unit's fingers and cascode, and the bias replica, each alone at its operating
+    point. Returns the frequencies and, by name, (Device, thermal, flicker)."""
+    names = [layout["replica"]] + [name for unit in layout["units"].values()
+                                   for name in [unit["cascode"]]
+                                   + [finger for finger, _ in unit["fingers"]]]
+    devices = {}
+    frequency = None
+    for name in names:
+        voltages = terminal_voltages(point, layout["nodes"][name])
+        figures, points, thermal, flicker = run_device_noise(env, folder, name, lines[name],
+                                                             voltages)
+        if frequency is None:
+            frequency = points
+        same_points(points, frequency, f"device {name}'s noise")
+        device = op_device(point, name)
+        alone = fqbench.need(figures, "id")
+        if abs(alone / device.current - 1) > 1e-3:
+            raise fqbench.BenchError(f"device {name} alone carries {alone:.5g} A against "
+                                     f"{device.current:.5g} A in the array")
+        devices[name] = (device, thermal, flicker)
+    return frequency, devices
 
 
 def run_circuit(env, fixture, segments, folder, code):
@@ -624,67 +541,103 @@ def typical_parameters(parameters):
                                offset_sigma_ua=0)
 
 
-def sink_noises(nominal, array, array_devices, temperature):
-    """The model's noise of each output, from the block runs."""
-    gate_frequency, gate_spectra = nominal["gate_noise"]
-    bias_frequency, bias_spectra = nominal["bias_noise"]
-    same_points(bias_frequency, gate_frequency, "the cascode bias current's noise")
-    same_points(array["bias_frequency"], gate_frequency, "the cascode bias transfer")
+def strip_resistance(point, strips):
+    return sum(fqbench.need(point, f"r_{strip}") for strip in strips)
 
-    master = unit_devices(array_devices, "vgm")
-    gate = {
-        "master": group_spectrum(gate_spectra, f"{BLOCKS}.xarray",
-                                 {name for group in master.values() for name in group}),
-        "dac": group_spectrum(gate_spectra, f"{BLOCKS}.xdac"),
-        "core": group_spectrum(gate_spectra, f"{BLOCKS}.xcore"),
-    }
-    bias_current = (group_spectrum(bias_spectra, f"{BLOCKS}.xdac")
-                    + group_spectrum(bias_spectra, f"{BLOCKS}.xcore"))
-    cascodes = {unit_devices(array_devices, drain)["cascode"][0]
-                for drain in [f"out{k}" for k in fqbench.OUTPUTS] + ["tout", "vgm"]}
-    bias_line = set(bias_line_devices(array_devices, cascodes))
 
+def build_unit(frequency, layout, point, devices, drain, temperature):
+    unit = layout["units"][drain]
+    fingers = [noise.Finger(devices[finger][0], strip_resistance(point, strips),
+                            devices[finger][1], devices[finger][2])
+               for finger, strips in unit["fingers"]]
+    cascode, cascode_thermal, cascode_flicker = devices[unit["cascode"]]
+    return noise.Unit(frequency, fingers, cascode, cascode_thermal + cascode_flicker, temperature)
+
+
+def filter_capacitance(point, layout):
+    """C_f: every gate capacitance on vgf, the MOS capacitors' and the units' bottom fingers'."""
+    return sum(fqbench.need(point, f"cgg_{name}") for name in layout["filter_gates"])
+
+
+def sink_noises(frequency, layout, point, devices, feed, temperature):
+    """The model's noise of each output, built source by source from the block runs."""
+    feed_frequency, master_feed, bias_feed = feed
+    same_points(feed_frequency, frequency, "the feed noise")
+    master = build_unit(frequency, layout, point, devices, "vgm", temperature)
+
+    # gate line ahead of the filter: the feed and the master's own noise across 1 / G_m
+    master_gm = master.transconductance
+    gate = {name: density / master_gm ** 2 for name, density in master_feed.items()}
+    gate["master"] = master.density / master_gm ** 2
+
+    replica = devices[layout["replica"]]
+    line_capacitance = sum(fqbench.need(point, f"cgg_{name}") for name in layout["line_gates"])
+    bias_line = noise.bias_line_density(
+        frequency, replica[0], replica[1] + replica[2], bias_feed,
+        strip_resistance(point, layout["bias_resistors"]),
+        strip_resistance(point, layout["line_resistors"]), line_capacitance, temperature)
+
+    filter_ohm = fqbench.need(point, "rf_ohm")
+    corner_hz = 1 / (2 * np.pi * filter_ohm * filter_capacitance(point, layout))
     sinks = []
-    for k, (frequency, spectra) in enumerate(array["sink_noise"]):
-        same_points(frequency, gate_frequency, f"output {k}'s noise")
-        unit = unit_devices(array_devices, f"out{k}")
-        direct = {group: group_spectrum(spectra, "xarray", set(unit[group]))
-                  for group in SINK_GROUPS}
-        direct["bias_line"] = group_spectrum(spectra, "xarray", bias_line)
-        direct["bias_feed"] = array["bias_transfer"][k] * bias_current
-        sinks.append(noise.SinkNoise(frequency, direct, gate, array["transconductance"][k],
-                                     array["corner_hz"], array["filter_ohm"], temperature))
-    return sinks
+    for k in fqbench.OUTPUTS:
+        unit = build_unit(frequency, layout, point, devices, f"out{k}", temperature)
+        direct = dict(unit.spectra)
+        direct["bias_line"] = unit.gate_to_drain() * bias_line
+        sinks.append((unit, noise.SinkNoise(frequency, direct, gate, unit.transconductance,
+                                            corner_hz, filter_ohm, temperature)))
+    return master, sinks, corner_hz, filter_ohm
 
 
-def model_figures(nominal, samples, array, circuit, array_devices, temperature):
-    """The model's noise and yield against the circuit, as printed figures, and the
-    model's chips and output 0's densities for the datasheet."""
-    figures = {"code": nominal["code"]}
-
-    # noise
-    sinks = sink_noises(nominal, array, array_devices, temperature)
-    same_points(circuit["frequency"], sinks[0].frequency, "the circuit's noise")
+def noise_figures(model, circuit, temperature):
+    """The model's noise source by source against the circuit's total, as printed figures."""
+    master, sinks, corner_hz, filter_ohm = model
+    frequency = sinks[0][1].frequency
+    same_points(circuit["frequency"], frequency, "the circuit's noise")
     output0_na = np.sqrt(noise.integrate(circuit["frequency"], circuit["density"])) * 1e9
     if abs(output0_na / circuit["output0_na"] - 1) > 0.01:
         raise fqbench.BenchError(f"output 0's density integrates to {output0_na:.4f} nA "
                                  f"against ngspice's {circuit['output0_na']:.4f} nA")
-    worst = max(range(len(sinks)), key=lambda k: sinks[k].rms_a)
-    model_na = sinks[worst].rms_a * 1e9
-    figures["noise_error_pct"] = abs(model_na - circuit["total_na"]) / circuit["total_na"] * 100
-    figures["model_noise_na"] = model_na
-    figures["circuit_noise_na"] = circuit["total_na"]
-    figures["model_output0_na"] = sinks[0].rms_a * 1e9
-    figures["circuit_output0_na"] = circuit["output0_na"]
-    figures["circuit_output0_integrated_na"] = output0_na
-    for name, share in sinks[worst].shares.items():
-        figures[f"noise_share_{name}_pct"] = share * 100
-    figures["filter_corner_hz"] = array["corner_hz"]
-    figures["rf_mohm"] = array["filter_ohm"] / 1e6
-    figures["cf_pf"] = 1 / (2 * np.pi * array["filter_ohm"] * array["corner_hz"]) * 1e12
-    figures["gm_us"] = array["transconductance"][worst] * 1e6
+    worst = max(fqbench.OUTPUTS, key=lambda k: sinks[k][1].rms_a)
+    unit, sink = sinks[worst]
+    model_na = sink.rms_a * 1e9
+    figures = {
+        "noise_error_pct": abs(model_na - circuit["total_na"]) / circuit["total_na"] * 100,
+        "model_noise_na": model_na,
+        "circuit_noise_na": circuit["total_na"],
+        "worst_output": worst,
+        "model_output0_na": sinks[0][1].rms_a * 1e9,
+        "circuit_output0_na": circuit["output0_na"],
+        "circuit_output0_integrated_na": output0_na,
+    }
+    for name, power in sink.power.items():
+        figures[f"model_{name}_na"] = np.sqrt(power) * 1e9
+        figures[f"noise_share_{name}_pct"] = power / sink.total_a2 * 100
 
-    # yield
+    # operating point of the worst sink
+    top = int(np.argmin(np.abs(frequency - 1e6)))
+    finger = unit.fingers[0]
+    impedance = noise.source_impedance(0.0, finger.resistance, 0.0)
+    figures["bottom_gm_us"] = finger.device.gm * 1e6
+    figures["bottom_gmb_us"] = finger.device.gmb * 1e6
+    figures["bottom_id_ua"] = finger.device.current * 1e6
+    figures["source_kohm"] = finger.resistance / 1e3
+    figures["gm_rs"] = finger.device.source_gm * finger.resistance
+    figures["degeneration"] = float(noise.channel_to_drain(finger.device, impedance))
+    figures["bottom_gamma"] = noise.excess_factor(finger.device, finger.thermal[top], temperature)
+    figures["cascode_gm_us"] = unit.cascode.gm * 1e6
+    figures["unit_gm_us"] = unit.transconductance * 1e6
+    figures["master_gm_us"] = master.transconductance * 1e6
+    figures["filter_corner_hz"] = corner_hz
+    figures["rf_mohm"] = filter_ohm / 1e6
+    figures["cf_pf"] = 1 / (2 * np.pi * filter_ohm * corner_hz) * 1e12
+    return figures, sinks[0][1]
+
+
+def model_figures(nominal, samples):
+    """The model's yield, as printed figures, and its chips for the datasheet."""
+    figures = {"code": nominal["code"]}
+
     parameters = trim_parameters(nominal, samples)
     estimate = trim_yield.estimate(parameters, CHIPS, CHIP_SEED)
     typical = trim_yield.estimate(typical_parameters(parameters), 1, CHIP_SEED)
@@ -716,7 +669,7 @@ def model_figures(nominal, samples, array, circuit, array_devices, temperature):
     for name, current, sigma in zip(trim_yield.LEGS, parameters.legs_ua, parameters.leg_sigma):
         figures[f"leg_{name}_ua"] = current
         figures[f"leg_{name}_sigma_pct"] = sigma * 100
-    return figures, estimate, sinks[0]
+    return figures, estimate
 
 
 def write_tables(folder, estimate, output0, circuit):
@@ -740,21 +693,28 @@ def main():
         env = fqbench.environment()
         if not os.environ.get("SIGNOFF_TEMP"):
             raise fqbench.BenchError("not run by signoff: SIGNOFF_TEMP unset")
-        env["SIGNOFF_TEMP"] = os.environ["SIGNOFF_TEMP"]
+        temperature = float(os.environ["SIGNOFF_TEMP"])
         folder = Path(env["SIGNOFF_DIR"])
         fixture = fqbench.netlist_files(folder)
         segments = fqbench.filter_resistor((fqbench.ROOT / "spice/fq_array.spice").read_text())
-        array_devices = subckt_devices(Path(env["SIGNOFF_NETLIST"]).read_text(), "fq_array")
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+        layout = array_map(subckt_devices(netlist, "fq_array"))
+        lines = device_lines(netlist, "fq_array")
 
         nominal = run_blocks(env, fixture, folder)
         samples = run_samples(env, fixture, folder, nominal["code"])
-        array = run_array(env, fixture, segments, folder)
-        circuit = run_circuit(env, fixture, segments, folder, nominal["code"])
+        code = nominal["code"]
+        point = run_operating_point(env, fixture, segments, folder, code, layout)
+        frequency, devices = run_devices(env, folder, layout, lines, point)
+        feed = run_feed_noise(env, fixture, folder, code, point)
+        circuit = run_circuit(env, fixture, segments, folder, code)
 
-        figures, estimate, output0 = model_figures(nominal, samples, array, circuit,
-                                                   array_devices, float(env["SIGNOFF_TEMP"]))
+        model = sink_noises(frequency, layout, point, devices, feed, temperature)
+        figures, output0 = noise_figures(model, circuit, temperature)
+        yield_figures, estimate = model_figures(nominal, samples)
+        figures = {**yield_figures, **figures}
         write_tables(folder, estimate, output0, circuit)
-    except (fqbench.BenchError, OSError, KeyError, ValueError) as error:
+    except (fqbench.BenchError, noise.SpectrumError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -101,6 +101,111 @@ def test_sink_noise_with_a_negative_source_fails():
         noise.SinkNoise(GRID, {"own": -np.ones(GRID.size)}, {}, 1e-4, 130.0, 1e6, 27)
 
 
+# DEGENERATED UNIT
+FOUR_KT = 4 * 1.380649e-23 * 300.15  # 27 C
+
+
+def bottom_device(gm=200e-6, gmb=0.0, gds=0.0, **capacitances):
+    return noise.Device(gm=gm, gmb=gmb, gds=gds, current=20e-6, **capacitances)
+
+
+def test_degenerated_source_by_hand():
+    # gm = 200 uS, Rs = 5 kOhm, so gm Rs = 1, and gamma = 2.3 at 27 C (4kT = 1.6576e-20 J):
+    #   device:   S_id = 4kT gamma gm = 1.6576e-20 * 2.3 * 200e-6 = 7.6250e-24 A^2/Hz,
+    #             at the drain S_id / (1 + gm Rs)^2 = 7.6250e-24 / 4 = 1.9063e-24 A^2/Hz
+    #   resistor: 4kT / Rs = 3.3152e-24 A^2/Hz,
+    #             at the drain 3.3152e-24 * (gm Rs / (1 + gm Rs))^2 = 8.2880e-25 A^2/Hz
+    device = bottom_device()
+    impedance = noise.source_impedance(1e3, 5e3, 0.0)
+    device_density = FOUR_KT * 2.3 * 200e-6
+    assert device_density * noise.channel_to_drain(device, impedance) == pytest.approx(
+        1.9063e-24, rel=1e-4)
+    assert noise.thermal_current_density(5e3, 27) * noise.resistor_to_drain(
+        device, impedance) == pytest.approx(8.2880e-25, rel=1e-4)
+    assert noise.degenerated_gm(device, 5e3) == pytest.approx(100e-6)
+    assert noise.excess_factor(device, device_density, 27) == pytest.approx(2.3)
+
+
+def test_degeneration_factors_are_not_swapped():
+    # gm Rs = 2 at 10 kOhm: the device passes 1/9 of its noise and the resistor 4/9 of its own
+    device = bottom_device()
+    assert noise.channel_to_drain(device, 10e3) == pytest.approx(1 / 9)
+    assert noise.resistor_to_drain(device, 10e3) == pytest.approx(4 / 9)
+
+
+def test_body_and_output_conductance_add_to_the_degeneration():
+    # gm' = gm + gmb + gds = 200 + 40 + 10 uS, so gm' Rs = 1.25 at 5 kOhm
+    device = bottom_device(gmb=40e-6, gds=10e-6)
+    assert noise.channel_to_drain(device, 5e3) == pytest.approx(1 / 2.25 ** 2)
+    assert noise.resistor_to_drain(device, 5e3) == pytest.approx((1.25 / 2.25) ** 2)
+    assert noise.stack_resistance(device, 5e3) == pytest.approx(2.25 / 10e-6 + 5e3)
+
+
+def test_source_capacitance_lowers_the_degeneration():
+    # 2 pi f Rs Cs = 1 at the corner, so Zs = Rs / (1 + j) and gm Zs = (1 - j) / 2
+    corner = 1 / (2 * math.pi * 5e3 * 1e-12)
+    impedance = noise.source_impedance(corner, 5e3, 1e-12)
+    device = bottom_device()
+    assert noise.channel_to_drain(device, impedance) == pytest.approx(1 / (1.5 ** 2 + 0.5 ** 2))
+    assert noise.resistor_to_drain(device, impedance) == pytest.approx(0.5 / 2.5)
+
+
+def test_unit_adds_its_fingers_at_the_drain():
+    # two fingers as in the hand example, each 2.3 x 4kT gm thermal and 1e-20/f flicker, and a
+    # strong cascode that passes the stack's current whole and adds almost none of its own
+    thermal = np.full(GRID.size, FOUR_KT * 2.3 * 200e-6)
+    flicker = 1e-20 / GRID
+    device = bottom_device(gds=1e-12)
+    fingers = [noise.Finger(device, 5e3, thermal, flicker) for _ in range(2)]
+    cascode = noise.Device(gm=1e-3, gmb=0.0, gds=1e-12, current=20e-6)
+    unit = noise.Unit(GRID, fingers, cascode, np.full(GRID.size, 1e-23), 27)
+    assert unit.spectra["bottom_thermal"] == pytest.approx(np.full(GRID.size, 2 * 1.9063e-24),
+                                                           rel=1e-4)
+    assert unit.spectra["bottom_flicker"] == pytest.approx(2 * flicker / 4, rel=1e-4)
+    assert unit.spectra["resistors"] == pytest.approx(np.full(GRID.size, 2 * 8.2880e-25),
+                                                      rel=1e-4)
+    assert np.all(unit.spectra["cascode"] < 1e-30)
+    assert unit.transconductance == pytest.approx(200e-6)
+
+
+def test_cascode_noise_falls_with_the_stack_impedance():
+    cascode = noise.Device(gm=300e-6, gmb=50e-6, gds=10e-6, current=20e-6)
+    assert noise.cascode_to_drain(cascode, 1e6) == pytest.approx(1 / 361 ** 2)
+    assert noise.cascode_passes(cascode, 1e6) == pytest.approx((360 / 361) ** 2)
+
+
+def test_bias_line_by_hand():
+    # replica gm = 50 uS (no body), R_b = 20 kOhm, so R_r = (1 + 1) / 50 uS = 40 kOhm;
+    # R_c = 150 kOhm and 1 fF put the pole near 840 MHz, far above 1 kHz
+    replica = noise.Device(gm=50e-6, gmb=0.0, gds=0.0, current=5e-6)
+    zero = np.zeros(GRID.size)
+    resistors = noise.bias_line_density(GRID, replica, zero, zero, 20e3, 150e3, 1e-15, 27)
+    assert resistors[0] == pytest.approx(FOUR_KT * 170e3, rel=1e-6)
+    feed = noise.bias_line_density(GRID, replica, zero, np.full(GRID.size, 1e-24), 20e3, 150e3,
+                                   1e-15, 27)
+    assert feed[0] - resistors[0] == pytest.approx(1e-24 * 40e3 ** 2, rel=1e-6)
+    device = noise.bias_line_density(GRID, replica, np.full(GRID.size, 1e-24), zero, 20e3,
+                                     150e3, 1e-15, 27)
+    assert device[0] - resistors[0] == pytest.approx(1e-24 / 50e-6 ** 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("changes", [{"gm": 0.0}, {"gds": -1e-6}, {"gmb": float("nan")},
+                                     {"source_capacitance": -1e-15}])
+def test_garbled_device_fails(changes):
+    values = dict(gm=200e-6, gmb=0.0, gds=1e-6, current=20e-6)
+    values.update(changes)
+    with pytest.raises(noise.SpectrumError):
+        noise.Device(**values)
+
+
+def test_unit_without_fingers_or_resistance_fails():
+    cascode = noise.Device(gm=1e-3, gmb=0.0, gds=1e-9, current=20e-6)
+    with pytest.raises(noise.SpectrumError):
+        noise.Unit(GRID, [], cascode, np.zeros(GRID.size), 27)
+    with pytest.raises(noise.SpectrumError):
+        noise.source_impedance(GRID, 0.0, 1e-12)
+
+
 # YIELD
 def parameters(**changes):
     values = dict(
@@ -275,7 +380,51 @@ def test_units_and_bias_line_from_a_flat_array():
     assert unit == {"bottom": ["x2", "x3"], "resistors": ["x4", "x5", "x6"], "cascode": ["x1"]}
     master = bench.unit_devices(devices, "vgm")
     assert master == {"bottom": ["x8"], "resistors": ["x9"], "cascode": ["x7"]}
-    assert bench.bias_line_devices(devices, {"x1", "x7"}) == ["x10", "x11", "x12", "x13", "x14"]
+    layout = bench.array_map(devices, ("out0", "vgm"))
+    assert layout["units"]["out0"] == {"cascode": "x1",
+                                       "fingers": [("x2", ["x4", "x5"]), ("x3", ["x6"])]}
+    assert layout["units"]["vgm"] == {"cascode": "x7", "fingers": [("x8", ["x9"])]}
+    assert layout["replica"] == "x10"
+    assert layout["bias_resistors"] == ["x11"]
+    assert layout["line_resistors"] == ["x12", "x13"]
+    assert layout["line_gates"] == ["x1", "x14", "x7"]
+    assert layout["filter_gates"] == ["x16", "x2", "x3"]
+    assert layout["nodes"]["x10"] == ["icas", "icas", "ncs", "vss"]
+
+
+def test_resistor_chain_that_branches_fails():
+    devices = {"x1": ("sky130_fd_pr__res_high_po", ["s", "a", "vss"]),
+               "x2": ("sky130_fd_pr__res_high_po", ["s", "vss", "vss"]),
+               "x3": ("sky130_fd_pr__res_high_po", ["a", "vss", "vss"])}
+    with pytest.raises(fqbench.BenchError):
+        bench.resistor_chain(devices, "s", "vss")
+    del devices["x2"]
+    assert bench.resistor_chain(devices, "s", "vss") == ["x1", "x3"]
+
+
+def test_terminal_voltages_read_the_nodes():
+    figures = {"v_xu0_x": 0.35, "v_vgf": 0.91, "v_s0": 0.1, "v_out3": 0.95, "v_icas_array": 0.8}
+    assert bench.terminal_voltages(figures, ["xu0_x", "vgf", "s0", "vss"]) == (0.35, 0.91, 0.1)
+    assert bench.terminal_voltages(figures, ["out3", "icas", "vss", "vss"]) == (0.95, 0.8, 0.0)
+    with pytest.raises(fqbench.BenchError):
+        bench.terminal_voltages(figures, ["xu0_x", "vgf", "s1", "vss"])
+    with pytest.raises(fqbench.BenchError):
+        bench.terminal_voltages(figures, ["xu0_x", "vgf", "s0", "vdd"])
+
+
+def test_deck_placeholders_are_filled_or_fail(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    values = {"SIGNOFF_HEADER": "/h.spice", "DEVICE": "sky130_fd_pr__nfet_01v8 w=2 l=1",
+              "DRAIN_V": 0.3, "GATE_V": 0.8, "SOURCE_V": 0.1, "SWEEP": "dec 20 1k 10meg",
+              "OUTPUT": "/out.raw"}
+    deck = bench.fill("device_noise.sp", values)
+    assert ".include /h.spice" in deck
+    assert "Vgate gate 0 dc 0.8 ac 1" in deck
+    assert "write /out.raw all" in deck
+    assert "$&value" in deck
+    del values["GATE_V"]
+    with pytest.raises(fqbench.BenchError):
+        bench.fill("device_noise.sp", values)
 
 
 def test_unit_without_a_cascode_fails():
@@ -304,6 +453,29 @@ def test_device_spectra_that_miss_the_total_fail():
     names = ["frequency", "onoise_r.xa.x4.rbody", "onoise_spectrum"]
     with pytest.raises(fqbench.BenchError):
         bench.device_spectra(names, np.array([[1e3, 1.0, 2.0]]))
+
+
+DEVICE_NAMES = ["frequency", "inoise_spectrum", "onoise.m.xdevice.msky130_fd_pr__nfet_01v8",
+                "onoise.m.xdevice.msky130_fd_pr__nfet_01v8.1overf",
+                "onoise.m.xdevice.msky130_fd_pr__nfet_01v8.id", "onoise_spectrum"]
+
+
+def test_device_density_splits_flicker_from_thermal():
+    values = np.array([[1e3, 0, 5.0, 4.0, 1.0, 5.0], [1e4, 0, 1.4, 0.4, 1.0, 1.4]])
+    frequency, thermal, flicker = bench.device_densities(DEVICE_NAMES, values)
+    assert frequency == pytest.approx([1e3, 1e4])
+    assert thermal == pytest.approx([1.0, 1.0])
+    assert flicker == pytest.approx([4.0, 0.4])
+
+
+@pytest.mark.parametrize("names, row", [
+    (DEVICE_NAMES[:3] + DEVICE_NAMES[4:], [1e3, 0, 5.0, 1.0, 5.0]),
+    (DEVICE_NAMES, [1e3, 0, 5.0, 6.0, 1.0, 5.0]),
+    (DEVICE_NAMES[:-1], [1e3, 0, 5.0, 4.0, 1.0]),
+])
+def test_garbled_device_density_fails(names, row):
+    with pytest.raises(fqbench.BenchError):
+        bench.device_densities(names, np.array([row]))
 
 
 def test_raw_file_round_trip(tmp_path):

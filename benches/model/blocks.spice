@@ -31,3 +31,33 @@ Xid4 c4 vss vss vdd vdd dn4 sky130_fd_sc_hd__inv_2
 Xid5 c5 vss vss vdd vdd dn5 sky130_fd_sc_hd__inv_2
 Xidr crnd vss vss vdd vdd rndn sky130_fd_sc_hd__inv_2
 .ends fq_model_blocks
+
+* Core, DAC and comparator without the array, with the DAC's outputs and the test current on pins
+.subckt fq_model_feed vdd vss en tmode c0 c1 c2 c3 c4 c5 crnd pad cmp im icas tin
+Xcore vdd vss en vbp vbpc fq_core
+Xdac vdd vss vbp vbpc d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5 rnd rndn im icas fq_dac
+Xcmp vdd vss tmode vbp vbpc tin pad cmp fq_comparator
+
+* ESTIMATED WIRE LOADS
+Cw_vbp vbp vss 60f
+Cw_vbpc vbpc vss 60f
+Cw_im im vss 40f
+Cw_icas icas vss 40f
+Cw_cmp cmp vss 20f
+
+* SWITCH DRIVERS
+Xbd0 c0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
+Xbd1 c1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
+Xbd2 c2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
+Xbd3 c3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
+Xbd4 c4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
+Xbd5 c5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
+Xbdr crnd vss vss vdd vdd rnd sky130_fd_sc_hd__buf_2
+Xid0 c0 vss vss vdd vdd dn0 sky130_fd_sc_hd__inv_2
+Xid1 c1 vss vss vdd vdd dn1 sky130_fd_sc_hd__inv_2
+Xid2 c2 vss vss vdd vdd dn2 sky130_fd_sc_hd__inv_2
+Xid3 c3 vss vss vdd vdd dn3 sky130_fd_sc_hd__inv_2
+Xid4 c4 vss vss vdd vdd dn4 sky130_fd_sc_hd__inv_2
+Xid5 c5 vss vss vdd vdd dn5 sky130_fd_sc_hd__inv_2
+Xidr crnd vss vss vdd vdd rndn sky130_fd_sc_hd__inv_2
+.ends fq_model_feed

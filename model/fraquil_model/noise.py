@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 
 BOLTZMANN = 1.380649e-23  # J/K
@@ -115,6 +117,182 @@ def thermal_voltage_density(resistance, temperature_c):
     if not kelvin > 0:
         raise SpectrumError(f"temperature {temperature_c} C")
     return 4 * BOLTZMANN * kelvin * resistance
+
+
+def thermal_current_density(resistance, temperature_c):
+    """4 k T / R, A^2/Hz."""
+    return thermal_voltage_density(resistance, temperature_c) / resistance ** 2
+
+
+# DEVICES AT THEIR OPERATING POINT
+@dataclasses.dataclass(frozen=True)
+class Device:
+    """Small-signal figures of one MOSFET at its operating point, in S, A and F."""
+
+    gm: float
+    gmb: float
+    gds: float
+    current: float
+    source_capacitance: float = 0.0  # css + capbs, to every terminal held still
+    drain_capacitance: float = 0.0   # cdd + capbd
+
+    def __post_init__(self):
+        for name in ("gm", "gmb", "gds", "current", "source_capacitance", "drain_capacitance"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or value < 0:
+                raise SpectrumError(f"device {name} = {value}")
+        if not self.gm > 0:
+            raise SpectrumError(f"device gm = {self.gm}")
+
+    @property
+    def source_gm(self):
+        """Drain current per volt at the source, gate and drain held: gm + gmb + gds."""
+        return self.gm + self.gmb + self.gds
+
+
+def excess_factor(device, thermal_density, temperature_c):
+    """gamma in S_id = 4 k T gamma gm, from a white drain-current density."""
+    return thermal_density / (4 * BOLTZMANN * (temperature_c + 273.15) * device.gm)
+
+
+# DEGENERATED UNIT
+def source_impedance(frequency, resistance, capacitance):
+    """Z_s = R_s / (1 + j 2 pi f R_s C_s) at a finger's source."""
+    if not resistance > 0:
+        raise SpectrumError(f"source resistance {resistance} Ohm")
+    frequency = np.asarray(frequency, dtype=float)
+    return resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
+
+
+def degenerated_gm(device, resistance):
+    """Gate to drain transconductance of a degenerated finger, gm / (1 + gm' R_s)."""
+    return device.gm / (1 + device.source_gm * resistance)
+
+
+def channel_to_drain(device, impedance):
+    """|1 / (1 + gm' Z_s)|^2: the finger's own drain-current noise through its degeneration."""
+    return np.abs(1 / (1 + device.source_gm * impedance)) ** 2
+
+
+def resistor_to_drain(device, impedance):
+    """|gm' Z_s / (1 + gm' Z_s)|^2: the source resistor's 4 k T / R_s into the drain."""
+    loop = device.source_gm * impedance
+    return np.abs(loop / (1 + loop)) ** 2
+
+
+def stack_resistance(device, resistance):
+    """Output resistance of a degenerated finger, r_o (1 + gm' R_s) + R_s, r_o = 1 / gds."""
+    if not device.gds > 0:
+        raise SpectrumError(f"gds = {device.gds}")
+    return (1 + device.source_gm * resistance) / device.gds + resistance
+
+
+def cascode_to_drain(cascode, stack_impedance):
+    """|1 / (1 + gm'_c Z_x)|^2: the cascode's own drain-current noise at the unit's drain."""
+    return np.abs(1 / (1 + cascode.source_gm * stack_impedance)) ** 2
+
+
+def cascode_passes(cascode, stack_impedance):
+    """|gm'_c Z_x / (1 + gm'_c Z_x)|^2: the share of the stack's current that the cascode passes."""
+    loop = cascode.source_gm * stack_impedance
+    return np.abs(loop / (1 + loop)) ** 2
+
+
+@dataclasses.dataclass(frozen=True)
+class Finger:
+    """One bottom finger: the device, its source resistance and its own drain-current
+    densities with every terminal held (thermal and flicker, A^2/Hz)."""
+
+    device: Device
+    resistance: float
+    thermal: np.ndarray
+    flicker: np.ndarray
+
+
+class Unit:
+    """A source-degenerated cascode unit, source by source at its drain.
+
+    Each finger's noise reaches the cascode's source as
+
+        bottom:    S_id |1 / (1 + gm' Z_s)|^2
+        resistor:  4 k T / R_s |gm' Z_s / (1 + gm' Z_s)|^2
+
+    with gm' = gm + gmb + gds and Z_s = R_s || C_s. The cascode passes that current but for
+    the share lost in the stack's impedance Z_x (the fingers' output resistance and the
+    node's capacitance), and adds its own noise S_idc |1 / (1 + gm'_c Z_x)|^2.
+    """
+
+    def __init__(self, frequency, fingers, cascode, cascode_density, temperature_c):
+        frequency = check_frequency(frequency, "unit")
+        if not fingers:
+            raise SpectrumError("a unit without bottom fingers")
+        self.frequency = frequency
+        self.fingers = fingers
+        self.cascode = cascode
+        conductance = sum(1 / stack_resistance(finger.device, finger.resistance)
+                          for finger in fingers)
+        capacitance = (sum(finger.device.drain_capacitance for finger in fingers)
+                       + cascode.source_capacitance)
+        self.stack_impedance = 1 / (conductance + 2j * np.pi * frequency * capacitance)
+        passes = cascode_passes(cascode, self.stack_impedance)
+
+        self.spectra = {"bottom_thermal": 0.0, "bottom_flicker": 0.0, "resistors": 0.0}
+        for finger in fingers:
+            impedance = source_impedance(frequency, finger.resistance,
+                                         finger.device.source_capacitance)
+            channel = channel_to_drain(finger.device, impedance) * passes
+            thermal = check_spectrum(frequency, finger.thermal, "finger thermal")[1]
+            flicker = check_spectrum(frequency, finger.flicker, "finger flicker")[1]
+            self.spectra["bottom_thermal"] = self.spectra["bottom_thermal"] + thermal * channel
+            self.spectra["bottom_flicker"] = self.spectra["bottom_flicker"] + flicker * channel
+            self.spectra["resistors"] = self.spectra["resistors"] + (
+                thermal_current_density(finger.resistance, temperature_c)
+                * resistor_to_drain(finger.device, impedance) * passes)
+        cascode_density = check_spectrum(frequency, cascode_density, "cascode")[1]
+        self.spectra["cascode"] = cascode_density * cascode_to_drain(cascode,
+                                                                     self.stack_impedance)
+
+    @property
+    def transconductance(self):
+        """Gate to drain transconductance at low frequency, the sum over the fingers."""
+        return sum(degenerated_gm(finger.device, finger.resistance) for finger in self.fingers)
+
+    def gate_to_drain(self):
+        """|gm_c / (1 + gm'_c Z_x)|^2, A^2/Hz at the drain for each V^2/Hz on the cascode gate."""
+        return self.cascode.gm ** 2 * cascode_to_drain(self.cascode, self.stack_impedance)
+
+    @property
+    def density(self):
+        return np.sum(list(self.spectra.values()), axis=0)
+
+
+# CASCODE BIAS LINE
+def bias_line_density(frequency, replica, replica_density, feed_density, bias_resistance,
+                      line_resistance, line_capacitance, temperature_c):
+    """Voltage density on the cascode gates, V^2/Hz.
+
+    The replica is a diode on R_b, fed by the bias current, of resistance
+    R_r = (1 + gm' R_b) / gm. On its gate
+
+        S_r = S_id / gm^2 + 4 k T R_b (gm' / gm)^2 + S_feed R_r^2
+
+    and R_c adds 4 k T R_c on the way to the cascode gates, whose capacitance C_c makes
+    one pole with R_r + R_c.
+    """
+    check_frequency(frequency, "bias line")
+    replica_density = check_spectrum(frequency, replica_density, "replica")[1]
+    feed_density = check_spectrum(frequency, feed_density, "bias feed")[1]
+    if not line_capacitance > 0:
+        raise SpectrumError(f"bias line capacitance {line_capacitance} F")
+    gm = replica.gm
+    replica_resistance = (1 + replica.source_gm * bias_resistance) / gm
+    node = (replica_density / gm ** 2
+            + thermal_voltage_density(bias_resistance, temperature_c)
+            * (replica.source_gm / gm) ** 2
+            + feed_density * replica_resistance ** 2)
+    corner_hz = 1 / (2 * np.pi * (replica_resistance + line_resistance) * line_capacitance)
+    return (node + thermal_voltage_density(line_resistance, temperature_c)) * one_pole(
+        frequency, corner_hz)
 
 
 # SINK NOISE

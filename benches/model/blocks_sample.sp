@@ -1,0 +1,77 @@
+* Model blocks at the corner: one mismatch sample at the trimmed code
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $FIXTURE
+.include $ROOT/benches/model/blocks_fixture.spice
+.param code = $CODE
+
+.control
+set num_threads=1
+set trim_code = $CODE
+
+* TEST MODE, ROUNDING LEG OFF
+* The pad sits 1% above the test current, so that the clamp holds the sense node.
+option temp=27
+alter vsup dc = 1.8
+alter ven dc = 1.8
+alter vtmode dc = 1.8
+alter vsettle dc = 1.8
+alter vcrnd dc = 0
+alter vpad_on dc = 1
+foreach k 0 1 2 3 4 5
+  let level = (floor($trim_code/2^$k) - 2*floor($trim_code/2^($k+1)))*1.8
+  alter vc$k dc = $&level
+end
+alter vpad_offset dc = 0.01
+op
+let value = i(vtest)*1e6
+echo "test_ua = $&value"
+let value = i(vim)*1e6
+echo "dac_test_ua = $&value"
+let value = @m.xblocks.xcmp.xmcc.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+echo "copy_ua = $&value"
+let value = v(cmp)
+echo "cmp_above = $&value"
+let value = @m.xblocks.xdac.xmbc.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+echo "leg_base_ua = $&value"
+let value = @m.xblocks.xdac.xmd0c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+echo "leg_bit0_ua = $&value"
+let value = @m.xblocks.xdac.xmd1c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+echo "leg_bit1_ua = $&value"
+let value = @m.xblocks.xdac.xmd2c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+echo "leg_bit2_ua = $&value"
+let value = @m.xblocks.xdac.xmd3c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+echo "leg_bit3_ua = $&value"
+let value = @m.xblocks.xdac.xmd4c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+echo "leg_bit4_ua = $&value"
+let value = @m.xblocks.xdac.xmd5c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+echo "leg_bit5_ua = $&value"
+let value = @m.xblocks.xdac.xmrc.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+echo "leg_round_ua = $&value"
+foreach k 0 1 2 3 4 5 6 7
+  let value = -i(vs$k)*1e6
+  echo "i_test_$k = $&value"
+end
+
+* NORMAL MODE, ROUNDING LEG ON
+alter vsup dc = 1.8
+alter ven dc = 1.8
+alter vtmode dc = 0
+alter vsettle dc = 0
+alter vcrnd dc = 1.8
+alter vpad_on dc = 0
+foreach k 0 1 2 3 4 5
+  let level = (floor($trim_code/2^$k) - 2*floor($trim_code/2^($k+1)))*1.8
+  alter vc$k dc = $&level
+end
+op
+foreach k 0 1 2 3 4 5 6 7
+  let value = -i(vs$k)*1e6
+  echo "i_v180_$k = $&value"
+end
+let value = v(xblocks.xarray.vgm)
+echo "vgm_v180 = $&value"
+let value = v(xblocks.xarray.vgf)
+echo "vgf_v180 = $&value"
+.endc
+.end
