@@ -43,6 +43,10 @@ OPTION_SEED = re.compile(r"(?i)^(\.option\b.*\bseed=)(\d+)\b")
 ARRAY_PORTS = {"iin": "im_array", "icas": "icas_array", "tout": "tout",
                **{f"out{k}": f"out{k}" for k in range(8)}}  # array pin: node of the decks
 UNIT_DRAINS = tuple(f"out{k}" for k in range(8)) + ("vgm",)
+LEG_NETS = {"base": "pb", **{f"bit{bit}": f"p{bit}" for bit in range(6)},
+            "round": "pr"}  # leg: its units' drain, the cascode's source
+DAC_PATH = "xblocks.xdac"
+COMPARATOR_PATH = "xblocks.xcmp"
 DECKS = fqbench.ROOT / "benches" / "model"
 PLACEHOLDER = re.compile(r"\$([A-Z][A-Z_]*)\b")
 
@@ -183,6 +187,64 @@ def device_lines(text, cell):
     return lines
 
 
+# DAC AND COMPARATOR PROBES
+def cascode_fingers(devices, gate, node):
+    """pfets with their gate on gate and a source or drain on node.
+
+    Magic writes a finger's source and drain in either order, so both are searched.
+    """
+    return sorted((name for name, (model, nodes) in devices.items()
+                   if "pfet" in model and nodes[1] == gate and node in (nodes[0], nodes[2])),
+                  key=lambda name: (len(name), name))
+
+
+def block_probes(netlist):
+    """Instance paths whose drain currents add up to each DAC leg and to the comparator's
+    copy, by figure name. A wide cascode may be drawn as fingers, and every finger counts.
+
+    The comparator's upper clamp also has a diffusion on sense, so the copy's cascode is
+    told from it by its gate on casc.
+    """
+    groups = [(f"leg_{leg}_ua", "fq_dac", DAC_PATH, "vbpc", net) for leg, net in LEG_NETS.items()]
+    groups.append(("copy_ua", "fq_comparator", COMPARATOR_PATH, "casc", "sense"))
+    cells = {}
+    probes = {}
+    for figure, cell, path, gate, node in groups:
+        if cell not in cells:
+            cells[cell] = subckt_devices(netlist, cell)
+        devices = cells[cell]
+        fingers = cascode_fingers(devices, gate, node)
+        if not fingers:
+            raise fqbench.BenchError(f"{figure}: no pfet of {cell} has its gate on {gate} and "
+                                     f"a diffusion on {node}")
+        probes[figure] = [f"@m.{path}.{name}.m{devices[name][0]}[id]" for name in fingers]
+    return probes
+
+
+def current_lines(probes):
+    """Control lines that print each finger's drain current in uA."""
+    lines = []
+    for figure, paths in probes.items():
+        for index, path in enumerate(paths):
+            lines += [f"let value = {path}*1e6", f'echo "{figure}_finger{index} = $&value"']
+    return "\n".join(lines)
+
+
+def summed_currents(figures, probes):
+    """Each leg's and the copy's current in uA, its fingers added.
+
+    ngspice gives a BSIM4 device's id in the channel's own direction, whichever terminal is
+    written first, so every finger of a conducting cascode reads positive.
+    """
+    currents = {}
+    for figure, paths in probes.items():
+        fingers = [fqbench.need(figures, f"{figure}_finger{index}") for index in range(len(paths))]
+        if not all(finger > 0 for finger in fingers):
+            raise fqbench.BenchError(f"{figure}: fingers read {fingers} uA, not all positive")
+        currents[figure] = float(sum(fingers))
+    return currents
+
+
 # NOISE RESULTS
 def read_raw(path):
     """Names and values (points x variables) of an ngspice binary raw file of one real plot."""
@@ -291,8 +353,9 @@ def legs(figures):
     return np.array([fqbench.need(figures, f"leg_{name}_ua") for name in trim_yield.LEGS])
 
 
-def block_readings(figures):
+def block_readings(figures, probes):
     """Legs, ratios and the comparator's copy error of one blocks run, its filter checked."""
+    figures = {**figures, **summed_currents(figures, probes)}
     if fqbench.need(figures, "cmp_above") > SEARCH_VDD / 2:
         raise fqbench.BenchError("the comparator does not see the pad above the test current")
     tag = supply_tag(SEARCH_VDD)
@@ -326,16 +389,16 @@ def same_points(frequency, reference, what):
 
 
 # RUNS
-def run_blocks(env, fixture, folder):
+def run_blocks(env, fixture, folder, probes):
     """Nominal blocks: the code, legs, ratios, threshold, supplies and drift."""
     deck = fill("blocks_nominal.sp", {
         "SIGNOFF_HEADER": env["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
-        "FIXTURE": fixture, "CODE": trim_yield.RESET_CODE})
+        "FIXTURE": fixture, "CODE": trim_yield.RESET_CODE, "CURRENTS": current_lines(probes)})
     figures = fqbench.run(folder, "blocks", deck)
     if fqbench.need(figures, "filter_ok") != 1:
         raise fqbench.BenchError("blocks: the filter check failed in the search")
     code = int(fqbench.need(figures, "code"))
-    nominal = block_readings(figures)
+    nominal = block_readings(figures, probes)
     nominal["code"] = code
 
     trip_offset = fqbench.need(figures, "trip_offset")
@@ -365,7 +428,7 @@ def run_blocks(env, fixture, folder):
     return nominal
 
 
-def run_samples(env, fixture, folder, code):
+def run_samples(env, fixture, folder, code, probes):
     """One blocks run a seed, mismatch and process variation on, at the nominal run's code."""
     header_text = Path(env["SIGNOFF_HEADER"]).read_text()
     samples = []
@@ -374,8 +437,9 @@ def run_samples(env, fixture, folder, code):
         header.write_text(sample_header(header_text, seed))
         deck = fill("blocks_sample.sp", {"SIGNOFF_HEADER": header,
                                          "SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
-                                         "FIXTURE": fixture, "CODE": code})
-        samples.append(block_readings(fqbench.run(folder, f"sample{seed}", deck)))
+                                         "FIXTURE": fixture, "CODE": code,
+                                         "CURRENTS": current_lines(probes)})
+        samples.append(block_readings(fqbench.run(folder, f"sample{seed}", deck), probes))
     return samples
 
 
@@ -700,9 +764,10 @@ def main():
         netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
         layout = array_map(subckt_devices(netlist, "fq_array"))
         lines = device_lines(netlist, "fq_array")
+        probes = block_probes(netlist)
 
-        nominal = run_blocks(env, fixture, folder)
-        samples = run_samples(env, fixture, folder, nominal["code"])
+        nominal = run_blocks(env, fixture, folder, probes)
+        samples = run_samples(env, fixture, folder, nominal["code"], probes)
         code = nominal["code"]
         point = run_operating_point(env, fixture, segments, folder, code, layout)
         frequency, devices = run_devices(env, folder, layout, lines, point)

@@ -182,3 +182,35 @@ Model, flow and datasheet
 - **Figures dropped from the datasheet table.** The table generator silently left out
   a figure at a corner where its row is not held, and the cell read "not run". It now
   stops with an error naming the row and the corner.
+- **Model that could hardly fail.** The first model summed the unit's noise from
+  ngspice's per-device .noise of the same unit at the same output, so about 98% of its
+  power was the circuit's own figure, and model_noise read 0.11%. The model now builds
+  each sink's noise from its equations. Each device's density comes from that device
+  alone at its operating point, and the degeneration, the source resistors and the
+  gate line go through their formulas.
+- **Device alone off its array current.** The first device-alone deck biased each
+  device from the vgs, vds and vbs that ngspice reports, and its current came out
+  0.26% off. The kit's devices have inner source and drain nodes, so the reported
+  voltages miss the contact drop. The deck now takes the array's node voltages.
+- **Flicker part not written.** ``wrdata`` cannot name noise vectors whose names hold
+  dots, so the device deck writes a raw file and the bench reads that.
+- **Includes in a nested file.** ``$ROOT`` is not expanded in a file that a deck
+  includes, so the model's block fixture uses relative includes.
+
+Settling before settle falls
+----------------------------
+
+- **0.45% left when the bypass opened.** At fs, 85 C and 1.62 V every output was still
+  0.45% below its operating point when settle fell 10 us after enable (0.35% at ss,
+  85 C, 1.62 V, and 0.15% at sf), and that error decays only with R_f C_f, near 1 ms.
+  The last part of the approach was the core's own loop, with a time constant near
+  1.5 us. vbp carries the gate capacitance of about 180 PMOS units (the DAC, the
+  core's mirror and the comparator's bias) and is driven by the mirror's gm at 5 uA a
+  branch, which the positive loop gain of 0.5 slows by half again. The core now runs
+  at 10 uA a branch, with every device doubled and its resistors halved, so every
+  node voltage and the current of each mirror unit stay as they were. The error fell
+  to 0.034% at fs, 85 C, 1.62 V (``signoff sim`` of the settle deck, schematic core).
+- **Slower start at the slow corner.** With the core doubled but the kick devices
+  unchanged, the larger vbp capacitance took longer to pull down, and the error when
+  settle fell rose from 0.048 to 0.071% at the slow corner. The kick devices were
+  doubled with the core (0.84/10), and the error fell to 0.026%.

@@ -498,3 +498,106 @@ def test_truncated_raw_file_fails(tmp_path):
                      b"\t1\tonoise_spectrum\tv\nBinary:\n" + struct.pack("<3d", 1, 2, 3))
     with pytest.raises(fqbench.BenchError):
         bench.read_raw(path)
+
+
+# DAC LEGS AND THE COMPARATOR'S COPY
+def blocks_case(name):
+    return (CASES / f"model_blocks_{name}.spice").read_text()
+
+
+def dac_path(name):
+    return f"@m.xblocks.xdac.{name}.msky130_fd_pr__pfet_01v8_lvt[id]"
+
+
+def test_legs_and_copy_from_a_schematic():
+    probes = bench.block_probes(blocks_case("schematic"))
+    assert list(probes) == [f"leg_{leg}_ua" for leg in trim_yield.LEGS] + ["copy_ua"]
+    assert probes["leg_base_ua"] == [dac_path("xmbc")]
+    assert probes["leg_bit0_ua"] == [dac_path("xmd0c")]
+    assert probes["leg_bit5_ua"] == [dac_path("xmd5c")]
+    assert probes["leg_round_ua"] == [dac_path("xmrc")]
+    assert probes["copy_ua"] == ["@m.xblocks.xcmp.xmcc.msky130_fd_pr__pfet_01v8_lvt[id]"]
+
+
+def test_legs_and_copy_from_an_extraction():
+    probes = bench.block_probes(blocks_case("extracted"))
+    assert probes["leg_base_ua"] == [dac_path("x2"), dac_path("x4"), dac_path("x10")]
+    assert probes["leg_bit0_ua"] == [dac_path("x5")]
+    assert probes["leg_bit1_ua"] == [dac_path("x6")]
+    assert probes["leg_bit3_ua"] == [dac_path("x8"), dac_path("x9")]
+    assert probes["leg_bit5_ua"] == [dac_path("x3"), dac_path("x12")]
+    assert probes["leg_round_ua"] == [dac_path("x13")]
+    assert probes["copy_ua"] == ["@m.xblocks.xcmp.x1.msky130_fd_pr__pfet_01v8_lvt[id]",
+                                 "@m.xblocks.xcmp.x3.msky130_fd_pr__pfet_01v8_lvt[id]"]
+
+
+def test_finger_split_cascode_is_summed():
+    probes = bench.block_probes(blocks_case("extracted"))
+    deck = bench.current_lines(probes)
+    assert deck.count(dac_path("x4")) == 1
+    assert 'echo "leg_base_ua_finger2 = $&value"' in deck
+    figures = {f"{figure}_finger{index}": 0.25 * (index + 1)
+               for figure, paths in probes.items() for index in range(len(paths))}
+    figures.update(leg_base_ua_finger0=4.0, leg_base_ua_finger1=4.5, leg_base_ua_finger2=4.375)
+    currents = bench.summed_currents(figures, probes)
+    assert currents["leg_base_ua"] == pytest.approx(12.875)
+    assert currents["leg_bit3_ua"] == pytest.approx(0.75)
+    assert currents["leg_bit0_ua"] == pytest.approx(0.25)
+    assert currents["copy_ua"] == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("name", ["schematic", "extracted"])
+def test_missing_leg_fails(name):
+    text = "\n".join(line for line in blocks_case(name).splitlines()
+                     if not line.lower().startswith(("xmd3c ", "x8 ", "x9 ")))
+    with pytest.raises(fqbench.BenchError, match="leg_bit3_ua"):
+        bench.block_probes(text)
+
+
+@pytest.mark.parametrize("name", ["schematic", "extracted"])
+def test_missing_copy_fails(name):
+    text = blocks_case(name).replace("casc cmid", "cascx cmid").replace("cmid casc", "cmid cascx")
+    with pytest.raises(fqbench.BenchError, match="copy_ua"):
+        bench.block_probes(text)
+
+
+def test_missing_block_fails():
+    text = blocks_case("extracted").replace("fq_comparator", "fq_other")
+    with pytest.raises(fqbench.BenchError):
+        bench.block_probes(text)
+
+
+def test_missing_or_reversed_finger_reading_fails():
+    probes = {"leg_base_ua": [dac_path("x2"), dac_path("x4")]}
+    with pytest.raises(fqbench.BenchError):
+        bench.summed_currents({"leg_base_ua_finger0": 6.5}, probes)
+    with pytest.raises(fqbench.BenchError):
+        bench.summed_currents({"leg_base_ua_finger0": 6.5, "leg_base_ua_finger1": -6.4}, probes)
+
+
+def test_blocks_decks_print_every_finger(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    probes = bench.block_probes(blocks_case("extracted"))
+    for name in ("blocks_nominal.sp", "blocks_sample.sp"):
+        deck = bench.fill(name, {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice",
+                                 "FIXTURE": "/f.spice", "CODE": 28,
+                                 "CURRENTS": bench.current_lines(probes)})
+        assert "xmbc" not in deck and "xmcc" not in deck
+        for figure, paths in probes.items():
+            for index, path in enumerate(paths):
+                assert f"let value = {path}*1e6" in deck
+                assert f'echo "{figure}_finger{index} = $&value"' in deck
+
+
+def test_feed_groups_keep_renumbered_devices():
+    # an extracted leaf keeps the bench's instance path above it, so its devices stay grouped
+    names = ["frequency", "onoise.m.xfeed.xdac.x63.msky130_fd_pr__pfet_01v8_lvt",
+             "onoise.m.xfeed.xdac.x127.msky130_fd_pr__pfet_01v8_lvt",
+             "onoise.m.xfeed.xcore.x5.msky130_fd_pr__nfet_01v8", "onoise_r.xfeed.xcore.x12.rbody",
+             "onoise.m.xfeed.xdacx.x1.msky130_fd_pr__pfet_01v8_lvt", "onoise_spectrum"]
+    values = np.array([[1e3, 1.0, 2.0, 4.0, 8.0, 16.0, 31.0]])
+    _, spectra = bench.device_spectra(names, values)
+    assert bench.group_spectrum(spectra, "xfeed.xdac") == pytest.approx([3.0])
+    assert bench.group_spectrum(spectra, "xfeed.xcore") == pytest.approx([12.0])
+    with pytest.raises(fqbench.BenchError):
+        bench.group_spectrum(spectra, "xfeed.xarray")

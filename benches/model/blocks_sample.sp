@@ -28,26 +28,10 @@ let value = i(vtest)*1e6
 echo "test_ua = $&value"
 let value = i(vim)*1e6
 echo "dac_test_ua = $&value"
-let value = @m.xblocks.xcmp.xmcc.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-echo "copy_ua = $&value"
 let value = v(cmp)
 echo "cmp_above = $&value"
-let value = @m.xblocks.xdac.xmbc.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-echo "leg_base_ua = $&value"
-let value = @m.xblocks.xdac.xmd0c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-echo "leg_bit0_ua = $&value"
-let value = @m.xblocks.xdac.xmd1c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-echo "leg_bit1_ua = $&value"
-let value = @m.xblocks.xdac.xmd2c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-echo "leg_bit2_ua = $&value"
-let value = @m.xblocks.xdac.xmd3c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-echo "leg_bit3_ua = $&value"
-let value = @m.xblocks.xdac.xmd4c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-echo "leg_bit4_ua = $&value"
-let value = @m.xblocks.xdac.xmd5c.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-echo "leg_bit5_ua = $&value"
-let value = @m.xblocks.xdac.xmrc.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-echo "leg_round_ua = $&value"
+* leg and copy cascode fingers
+$CURRENTS
 foreach k 0 1 2 3 4 5 6 7
   let value = -i(vs$k)*1e6
   echo "i_test_$k = $&value"

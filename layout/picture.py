@@ -27,4 +27,7 @@ for (layer, datatype), (color, pattern) in SHOWN.items():
     view.insert_layer(view.end_layers(), properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 560)
+# The picture keeps the cell's aspect, 1600 pixels on its longer side.
+box = view.active_cellview().cell.dbbox()
+scale = 1600 / max(box.width(), box.height())
+view.save_image(png, max(200, int(box.width() * scale)), max(200, int(box.height() * scale)))
