@@ -94,13 +94,19 @@ XMPRC vbp vbpc pr vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=16
 
 * Self-biased low-voltage cascode. The branch current through XRB sets vbpc near
 * 0.3 V below vbp, which leaves the mirror units 0.22 V at ss and the cascodes 0.18 V at ff.
-XRB_0 vbp vbpc vss sky130_fd_pr__res_high_po w=0.69 l=126.27 ; two 60 kOhm strips in parallel, 30 kOhm for 0.3 V at 10 uA
-XRB_1 vbp vbpc vss sky130_fd_pr__res_high_po w=0.69 l=126.27 ; as XRB_0
+* Each 60 kOhm is drawn as two strips of half the length in series, folded so that both ends
+* sit next to the buses. The second head adds about 1%.
+XRB_0A vbp rb0 vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; two 60 kOhm in parallel, 30 kOhm for 0.3 V at 10 uA
+XRB_0B rb0 vbpc vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; as XRB_0A
+XRB_1A vbp rb1 vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; as XRB_0A
+XRB_1B rb1 vbpc vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; as XRB_0A
 
 * NMOS PAIR, K = 4
 * MN1 is two devices and MN2 eight, all equal, so that the pair can sit about a common centroid.
-XRN_0 vbnc vgn vss sky130_fd_pr__res_high_po w=0.69 l=126.27 ; as XRB_0, NMOS cascode bias 0.3 V above vgn
-XRN_1 vbnc vgn vss sky130_fd_pr__res_high_po w=0.69 l=126.27 ; as XRB_0
+XRN_0A vbnc rn0 vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; as XRB_0A, NMOS cascode bias 0.3 V above vgn
+XRN_0B rn0 vgn vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; as XRB_0A
+XRN_1A vbnc rn1 vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; as XRB_0A
+XRN_1B rn1 vgn vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; as XRB_0A
 XMN1C vgn vbnc n1 vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; gm/ID near 20 (table, L = 1), keeps n1 near 0.22 V at ss
 XMN1_0 n1 vgn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; gm/ID near 15 at 5 uA a device (table, L = 4)
 XMN1_1 n1 vgn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; as XMN1_0
@@ -115,6 +121,17 @@ XMN2_6 n2 vgn ns vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 p
 XMN2_7 n2 vgn ns vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRS_0 ns vss vss sky130_fd_pr__res_high_po w=0.69 l=25.21 ; two 12.4 kOhm strips in parallel set 10 uA a branch at tt, loop gain near 0.5
 XRS_1 ns vss vss sky130_fd_pr__res_high_po w=0.69 l=25.21 ; as XRS_0
+
+* RESISTOR DUMMIES
+* A folded pair of strips on vss at each end of both resistor groups.
+XRD0A vss rd0 vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; as XRB_0A
+XRD0B rd0 vss vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; as XRB_0A
+XRD1A vss rd1 vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; as XRB_0A
+XRD1B rd1 vss vss sky130_fd_pr__res_high_po w=0.69 l=63.135 ; as XRB_0A
+XRD2A vss rd2 vss sky130_fd_pr__res_high_po w=0.69 l=25.21 ; as XRS_0
+XRD2B rd2 vss vss sky130_fd_pr__res_high_po w=0.69 l=25.21 ; as XRS_0
+XRD3A vss rd3 vss sky130_fd_pr__res_high_po w=0.69 l=25.21 ; as XRS_0
+XRD3B rd3 vss vss sky130_fd_pr__res_high_po w=0.69 l=25.21 ; as XRS_0
 
 * START-UP
 * The pull-up leaves 0.16 to 0.42 uA in MSS once the core runs. The kick devices are long

@@ -4,6 +4,7 @@
 * and has its own cascode on vbpc at the density of the core cascodes (2 um a unit, L = 4).
 * An off leg is steered to vss rather than switched off, so the load on vbp and vbpc is the
 * same for every code.
+* The wide cascodes are drawn as fingers of 8 um, which LVS merges back into these devices.
 
 * BASE LEG, 52 UNITS
 XMB_0 pb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; gm/ID near 10 at 0.25 uA (table, L = 8), 24 um2 gives 2.2% a unit and 0.4% for the 32-unit leg (1 sigma, kit constant)
