@@ -1,7 +1,6 @@
 PYTHON ?= python3
 BUILD := build
 CONFIG := signoff/fraquil.toml
-ARRAY_CONFIG := signoff/fq_array.toml
 
 .PHONY: all deps logic logic-bench gmid main comparator tclk signoff unit test clean
 
@@ -41,29 +40,34 @@ tclk: logic layout
 	-signoff sim $(CONFIG) function --corner tt,slow,fast --at tclk_period=$(TCLK_PERIODS) -j 2 \
 	  --out $(TCLK_OUT) > $(TCLK_OUT).log 2>&1
 	cat $(TCLK_OUT).log
-	! grep -q "| not measured" $(TCLK_OUT)/spec/table.md
+	test -f $(TCLK_OUT)/spec/table.md && ! grep -q "| not measured" $(TCLK_OUT)/spec/table.md
 
 # SIGN-OFF
+# Every configuration runs, and the target fails if any did.
 signoff: logic layout
-	signoff run $(ARRAY_CONFIG)
-	signoff run $(CONFIG)
+	status=0; \
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # LAYOUT
 .PHONY: layout layout-png
 
-$(BUILD)/gds/fq_array.gds: layout/fq_array.py layout/devices.py
+DRAWN := fq_array fq_dac fq_core fq_comparator
+
+$(BUILD)/gds/%.gds: layout/%.py layout/devices.py
 	$(PYTHON) -m pip install -q --disable-pip-version-check gdstk
-	$(PYTHON) layout/fq_array.py --out $@
+	$(PYTHON) layout/$*.py --out $@
 
-$(BUILD)/gds/fq_dac.gds: layout/fq_dac.py layout/devices.py
-	$(PYTHON) -m pip install -q --disable-pip-version-check gdstk
-	$(PYTHON) layout/fq_dac.py --out $@
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
 
-layout: $(BUILD)/gds/fq_array.gds $(BUILD)/gds/fq_dac.gds
-
-# The picture is committed; KLayout draws it from the GDS.
-layout-png: $(BUILD)/gds/fq_array.gds
-	klayout -zz -r layout/fq_array_png.py -rd gds=$< -rd png=doc/fq_array.png
+# The pictures are committed; KLayout draws them from the GDS.
+layout-png: layout
+	mkdir -p doc/layout
+	for cell in $(DRAWN); do \
+	  klayout -zz -r layout/picture.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/layout/$$cell.png \
+	    || exit 1; \
+	done
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib
@@ -117,7 +121,8 @@ characteristics:
 	test -n "$(RUN_NAME)" || { echo "characteristics: RUN_NAME must name the run"; exit 1; }
 	$(PYTHON) doc/characteristics.py --run "$(RUN_NAME)" \
 	  --values $(SIGNOFF_RUNS)/fraquil/spec/values.csv \
-	  --array-values $(SIGNOFF_RUNS)/fq_array/spec/values.csv --out doc/characteristics.rst
+	  $(foreach cell,$(DRAWN),--block signoff/$(cell).toml $(SIGNOFF_RUNS)/$(cell)/spec/values.csv) \
+	  --out doc/characteristics.rst
 
 # LOGIC BENCH
 $(BUILD)/logic/fq_trim_sar_tb.vvp: rtl/fq_trim_sar.sv benches/logic/fq_trim_sar_tb.sv

@@ -309,17 +309,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="name of the run, as the datasheet cites it")
     parser.add_argument("--values", required=True, help="spec/values.csv of the whole circuit")
-    parser.add_argument("--array-values", required=True, help="spec/values.csv of the array")
     parser.add_argument("--config", default=ROOT / "signoff/fraquil.toml")
-    parser.add_argument("--array-config", default=ROOT / "signoff/fq_array.toml")
+    parser.add_argument("--block", nargs=2, action="append", default=[],
+                        metavar=("CONFIG", "VALUES"),
+                        help="a drawn block's configuration and the spec/values.csv of its run")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
     try:
         tables = [(load_config(arguments.config), read_values(arguments.values),
-                   arguments.values),
-                  (load_config(arguments.array_config), read_values(arguments.array_values),
-                   arguments.array_values)]
+                   arguments.values)]
+        tables += [(load_config(config), read_values(values), values)
+                   for config, values in arguments.block]
         text = render(arguments.run, tables, arguments.values)
     except (InputError, KeyError, TypeError) as error:
         print(f"characteristics: {error}", file=sys.stderr)

@@ -341,3 +341,96 @@ deviation.
 The worst trimmed error uses 41% of the 3% limit, and mean plus three sigma is
 1.39%. The spread before trim is mostly the fast corner's own offset (its codes sit
 near 14 against 28 at tt), with a sigma of 1.7% from mismatch.
+
+Tester clock sweep
+------------------
+
+The search takes one tclk period per trial, and each period must cover the DAC, the
+gate line through the closed bypass, the test unit, the comparator's mirror and its
+decision. ``make tclk`` runs the function bench at tclk periods of 10, 5, 2 and 1 us,
+666.7 ns and 500 ns (100 kHz to 1.5 and 2 MHz) at tt, slow and fast, two runs at a
+time::
+
+    signoff sim CONFIG function --corner tt,slow,fast \
+        --at tclk_period=10u,5u,2u,1u,666.7n,500n -j 2 --out TCLK_OUT
+
+``CONFIG`` defaults to ``signoff/fraquil.toml`` and ``TCLK_OUT`` to ``build/tclk``. A
+missed function row is kept as a result, and the target fails only when a run
+printed no figure. Signoff runs the bench once for each row that uses it, so every
+corner is run at its own temperature (row function_typical) and at 27 C (row
+function). A search is right when it finds the same code as at 100 kHz and
+function.error_pct is within 3%.
+
+The recorded run was made on 2026-12-20 on the working tree that adds this comparator
+to commit 2e3f17f, with ``make tclk CONFIG=... TCLK_OUT=...`` naming a configuration
+that includes ``signoff/fraquil.toml`` and adds the layout of fq_comparator. The array
+and the comparator were simulated from their extractions (capacitance only), and the
+core, the DAC and the logic's kit cells from their schematics. The comparator was the drawn one with the degenerated mirror
+(two 80/10 pfet_01v8_lvt fingers a side on about 7.9 kOhm of res_high_po).
+
+.. list-table:: Found code and function.error_pct (%) by tclk period
+   :header-rows: 1
+
+   * - Period
+     - tt
+     - slow, -30 C
+     - fast, 85 C
+     - slow, 27 C
+     - fast, 27 C
+   * - 10 us
+     - 28, 0.24
+     - 55, 0.00
+     - 6, 0.02
+     - 40, 0.23
+     - 14, 0.24
+   * - 5 us
+     - 28, 0.24
+     - 55, 0.00
+     - 6, 0.02
+     - 40, 0.23
+     - 14, 0.24
+   * - 2 us
+     - 28, 0.24
+     - 56, 0.92
+     - 6, 0.02
+     - 39, 1.31
+     - 14, 0.24
+   * - 1 us
+     - 32, 5.23
+     - 60, 4.63
+     - 6, 0.02
+     - 48, 8.38
+     - 15, 1.26
+   * - 666.7 ns
+     - 32, 5.23
+     - 62, 6.48
+     - 3, 5.10
+     - 48, 8.38
+     - 15, 1.26
+   * - 500 ns
+     - 32, 5.23
+     - 63, 7.41
+     - 3, 5.10
+     - 56, 16.98
+     - 32, 26.77
+
+The search is right at every corner up to 200 kHz (5 us). At 500 kHz the slow corner
+ends one code high at both temperatures, at 1 MHz tt is wrong too, and only the fast
+corner at 85 C holds to 1 MHz.
+
+The late node is the gate line, not the comparator. We reran two of the failing cases
+with the gate line, the mirror gate, sense and cmp saved:
+
+- tt at 1 MHz: the first trial moves the code from 0 to 32. At the next edge vgf had
+  reached 0.829 V against 0.850 V settled at code 32, so the test current was still
+  below the pad current, cmp read low and bit 5 was kept. vgm stays within a few mV
+  of vgf through the bypass, so the master and C_f settle together, with a time
+  constant near 0.6 us.
+- slow at 500 kHz: the trial at code 56 was read with vgf at 0.8872 V, below even its
+  settled value at code 55 (0.8892 V, against 0.8913 V at code 56), so bit 3 was
+  kept. The time constant there is near 1.1 us.
+
+In both cases sense was still clamped low at the sampling edge and cmp was right for
+the test current that had arrived. The comparator alone decides a half-step (0.35%
+of 20 uA) in 0.66 to 0.96 us at the three corners, extracted. A search at 1 MHz
+therefore needs a faster gate line (C_f charged through the bypass) as well.

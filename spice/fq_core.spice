@@ -138,7 +138,7 @@ XRD3B rd3 vss vss sky130_fd_pr__res_high_po w=0.69 l=25.21 ; as XRS_0
 * so that they sink a few uA only, which keeps the overshoot under 10% at code 32.
 XMSP1 kp enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two longest devices in series for a weak pull-up
 XMSP2 kick enb kp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSS kick vgn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; copy of MN1, 5 uA against the pull-up
+XMSS kick vgn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; copy of one MN1 device, 5 uA against the pull-up
 XMSK vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 6 uA at full gate drive (table, L = 8 to 16), scaled with the core current
 XMSKC vbpc kick vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

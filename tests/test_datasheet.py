@@ -59,7 +59,7 @@ def test_project_configurations_read():
     array = characteristics.load_config(ROOT / "signoff/fq_array.toml")
     assert set(whole["corners"]) == {"tt", "slow", "fast"}
     assert {"trim", "noise", "settle_tmode_exit"} <= {row["name"] for row in whole["rows"]}
-    assert whole["layouts"] == {"fq_array"}
+    assert whole["layouts"] == {"fq_array", "fq_dac", "fq_core", "fq_comparator"}
     assert [row["name"] for row in array["rows"]] == ["array_noise"]
     assert array["layouts"] == {"fq_array"}
 
@@ -169,7 +169,7 @@ def run_characteristics(monkeypatch, folder, values):
     monkeypatch.setattr(sys, "argv", [
         "characteristics.py", "--run", "a test run",
         "--values", str(folder / "values.csv"), "--config", str(WHOLE_CONFIG),
-        "--array-values", str(folder / "values.csv"), "--array-config", str(WHOLE_CONFIG),
+        "--block", str(WHOLE_CONFIG), str(folder / "values.csv"),
         "--out", str(folder / "characteristics.rst")])
     return characteristics.main()
 
