@@ -13,8 +13,8 @@ Vtmode tmode_src 0 dc {vdd} pwl(0 {vdd} 12u {vdd} 12.002u 0)
 Rtmode tmode_src tmode 1k
 
 * MIRROR BIAS
-* Diode-connected copy of the core's right branch: twenty 3/8 units under the core's
-* cascode and bias resistor, at the core's 5 uA.
+* Diode-connected copy of half the core's right branch: twenty 3/8 units under half its
+* cascode and one of its two bias strips, at 5 uA, so each unit carries the core's 0.25 uA.
 Xbu0 pr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=20
 Xbuc vbp vbpc pr vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xbur vbp vbpc 0 sky130_fd_pr__res_high_po w=0.69 l=126.27

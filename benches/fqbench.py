@@ -118,7 +118,13 @@ def window_measures(phase, start_us, stop_us):
 
 
 # SEARCH DECK
-SEARCH_DONE_US = 95
+# The tester's clock runs at 200 kHz, the highest rate that the datasheet states. Seven rising
+# edges from 30 us end the search at 60 us, and test mode is left half a period away from an
+# edge, as the tester's rules ask.
+TCLK_US = 5
+FIRST_EDGE_US = 30
+SEARCH_DONE_US = FIRST_EDGE_US + 6 * TCLK_US + 5
+EXIT_US = SEARCH_DONE_US + 7.5
 MID_CODE = 32
 
 
@@ -132,14 +138,15 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
     temperature instead of the corner's.
     """
     supply_points = [(0, 0), (1, search_vdd)]
-    windows = [("untrimmed", 20, 25), ("trimmed", 120, 125)]
-    settle_points = [(0, 1), (12, 1), (12.002, 0), (25, 0), (25.002, 1), (100, 1), (100.002, 0)]
-    time = 125
+    windows = [("untrimmed", 20, 25), ("trimmed", EXIT_US + 12, EXIT_US + 15)]
+    settle_points = [(0, 1), (12, 1), (12.002, 0), (25, 0), (25.002, 1), (EXIT_US, 1),
+                     (EXIT_US + 0.002, 0)]
+    time = EXIT_US + 15
     for index, supply in enumerate(supplies):
         supply_points += [(time, supply_points[-1][1]), (time + 1, supply)]
         settle_points += [(time + 1, 0), (time + 1.002, 1), (time + 11, 1), (time + 11.002, 0)]
-        windows.append((f"supply{index}", time + 20, time + 25))
-        time += 25
+        windows.append((f"supply{index}", time + 13, time + 16))
+        time += 16
     stop = stop_us or time
 
     def pwl(points):
@@ -161,10 +168,10 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
         "* The pins swing to the search supply and keep that level through the later supply steps.",
         f"Ven en_src 0 pwl(0 0 2u 0 2.002u {high})",
         f"Vsettle settle_src 0 {settle_pwl}",
-        f"Vtmode tmode_src 0 pwl(0 0 25u 0 25.002u {high} 100u {high} 100.002u 0)",
+        f"Vtmode tmode_src 0 pwl(0 0 25u 0 25.002u {high} {EXIT_US}u {high} {EXIT_US + 0.002}u 0)",
         f"Vtrst trst_src 0 pwl(0 0 28u 0 28.002u {high})",
-        f"Vtclk tclk_src 0 pulse(0 {high} 30u 2n 2n 5u 10u)",
-        f"Vload_code load_src 0 pwl(0 0 99u 0 99.002u {high})",
+        f"Vtclk tclk_src 0 pulse(0 {high} {FIRST_EDGE_US}u 2n 2n {TCLK_US / 2}u {TCLK_US}u)",
+        f"Vload_code load_src 0 pwl(0 0 {EXIT_US - 1}u 0 {EXIT_US - 0.998}u {high})",
         "Ren en_src en 1k",
         "Rsettle settle_src settle 1k",
         "Rtmode tmode_src tmode 1k",
@@ -174,7 +181,7 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
         "",
         "* TESTER ON THE PAD",
         "* The tester lets go of the pad before tmode falls.",
-        "Ipad pad 0 pwl(0 0 26u 0 27u 20u 97u 20u 98u 0)",
+        f"Ipad pad 0 pwl(0 0 26u 0 27u 20u {EXIT_US - 3}u 20u {EXIT_US - 2}u 0)",
         "Cpad pad 0 50p",
         "Rpad pad 0 10Meg",
         "",

@@ -287,3 +287,97 @@ of the search. Nothing was simulated for the review. It reported six findings.
      - Hand estimate only. Magic's resistance extraction of the array crashed
        (``signoff sim`` with parasitics = "rc", exit -11), so no bench sees the rail's
        resistance.
+
+Review of the whole specification
+---------------------------------
+
+With the model, the flow and the datasheet in place, one reviewer read every
+netlist, the search's RTL, most benches, the model and its bench, the array's layout
+script and the datasheet, by reading only. The function deck was run separately at tt
+with tclk periods of 3, 2 and 1 us, and the settle deck at four crossings. Five
+findings remained. Their fixes came with the drawing of the core, the DAC and the
+comparator, so the figures below are from the extracted blocks unless a row says
+otherwise, and each names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 24 34
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R21
+     - high
+     - model_noise read 0.11% because about 98% of the model's noise power was
+       copied from ngspice's per-device .noise of the same unit at the same output.
+       An error in the unit's noise or bias would have moved model and circuit
+       together, so the row could hardly fail.
+     - The model builds each sink's noise from its equations. Each device's drain
+       current density comes from a deck with that device alone at its operating
+       point, and goes through the degeneration 1/|1 + gm'Z_s|^2. The source
+       resistors' 4kT/R_s goes through (gm'R_s/(1 + gm'R_s))^2, and the cascode, the
+       cascode bias line and the gate line (master, DAC, core and R_f through the
+       one-pole filter) have their own terms. gm, gds, R_s and I_d come from operating
+       points. No .noise of the unit, the array or the whole circuit is read.
+     - model_noise at tt. The model bench at tt (``signoff sim`` with the DAC, the
+       comparator and the array extracted) gave 4.98 nA against 5.05 nA, 1.49%.
+       ``tests/test_model.py`` has the known answer for a degenerated source (gm 200 uS,
+       R_s 5 kOhm, gamma 2.3) and a case at gm R_s = 2 that catches swapped factors.
+       The planted fault settle_pin_on_en still fails the row (32%).
+   * - R22
+     - medium
+     - Hot, low-supply crossings. At fs, 85 C and 1.62 V every output was still
+       0.45% below its operating point when settle fell 10 us after enable (0.35% at
+       ss and 0.15% at sf, both at 85 C and 1.62 V), and that error decays only with
+       R_f C_f, near 1 ms. The last part of the approach was the core's own loop,
+       near 1.5 us, with about 180 PMOS units' gate capacitance on vbp.
+     - The core runs at 10 uA a branch with every device doubled and its resistors
+       halved, so node voltages and the current of each mirror unit are unchanged,
+       and the kick devices are doubled with it. The error at that crossing fell to
+       0.007% (schematic core, ``signoff sim`` of the settle deck).
+     - The settle deck prints each case's worst output error at the moment settle
+       falls, and three own rows (settle_release_enable, settle_release_ramp_1us,
+       settle_release_ramp_100us) hold it to 0.1% at every corner. The settle deck
+       is in ``make crossed``, whose record is in doc/corners.rst.
+   * - R23
+     - medium
+     - tt, function deck with tclk at 500 kHz and at 1 MHz: the search ended at
+       code 32 (+5.2%) with done high. The comparator's 2 x 8000 um2 diode and copy put
+       about 130 pF on the mirror gate and decided in 2.9 to 4.5 us.
+     - The diode and copy are two 80/10 pfet_01v8_lvt fingers a side on about
+       7.9 kOhm of res_high_po, which takes a share of the matching and brings the
+       mirror gate to about 15 pF. A cascode on the common-gate input keeps the
+       tester's 50 pF off sense. The comparator alone now decides a half-step in 0.66
+       to 0.96 us, extracted. The search is then limited by the gate line, which the
+       master charges through the closed bypass with a time constant of 0.6 us at tt
+       and 1.1 us at slow, so 1 MHz is not reached. The datasheet states 200 kHz.
+     - ``make tclk`` (doc/corners.rst, Tester clock sweep): the code is right at
+       every corner up to 200 kHz and wrong at slow from 500 kHz. The function rows run
+       at 200 kHz. The comparator's own configuration holds its threshold error within
+       0.5% at every corner with ten fixed-seed samples and reports its decision times.
+   * - R24
+     - low
+     - The settle deck's exit cases ran without the logic and with code_in already at
+       the found code, while the written procedure loaded the configuration register
+       after leaving test mode, so on a chip the DAC would first return to the
+       register's old value as the bypass opened.
+     - The procedure loads the register with code_out before tmode falls, so the exit
+       changes no code.
+     - The function deck holds a register of kit flip-flops, reset to code 32 at
+       power-up and loaded by a strobe 5 us after done, and gives no figure unless the
+       register holds the found code at the exit.
+   * - R25
+     - low
+     - The tester kept drawing 20 uA from the pad while tmode fell. The comparator
+       powered down, the input device turned off and the pad was pulled below vss
+       until its junctions conducted, near -0.53 V in the function deck at tt,
+       injecting current into the substrate near the filter node.
+     - A 4/0.5 nfet_01v8 holds the pad at vss while tmode is low. It leaks 10 pA in
+       test mode at the fast corner, far below the threshold's resolution. The
+       procedure also asks the tester to let go first.
+     - The function deck's tester holds the pad current through the exit and lets go
+       3 us later. It prints the pad's lowest voltage (function.pad_min_mv, -9 to -12
+       mV at the three corners in design runs) and the largest output departure after
+       the exit (function.exit_departure_pct, under 0.18%).

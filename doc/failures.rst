@@ -214,3 +214,59 @@ Settling before settle falls
   unchanged, the larger vbp capacitance took longer to pull down, and the error when
   settle fell rose from 0.048 to 0.071% at the slow corner. The kick devices were
   doubled with the core (0.84/10), and the error fell to 0.026%.
+
+Comparator for a faster search
+------------------------------
+
+These were met while resizing and drawing fq_comparator, on its own bench and in the
+function deck.
+
+- **Degenerated diode in triode.** With source resistors under the diode and copy, the
+  old cascode bias left the diode 0.09 V of drain. The bias device was narrowed and
+  lengthened (0.42/8), so casc sits low enough for both to stay saturated.
+- **Slow sense node.** The common-gate input's own gain was low, so the tester's
+  50 pF reached sense as about 220 fF and slowed every decision. A cascode (XMCK) on
+  the input keeps it off.
+- **Bias coupling returned sixteenfold.** The clamp and cascode gates shared cgate's
+  diode, which the input device mirrors 16 to 1, so charge coupled from sense came back
+  sixteen times over as pad current. Those gates now have a diode and a bias leg of
+  their own.
+- **Input device at the edge of saturation.** Under its new cascode the input device
+  kept 0.11 V of drain. A longer XRK puts its drain 0.2 V above the pad.
+- **Threshold -0.16% at the slow corner.** The mirror sat near triode. The longer
+  cascode bias device brought it to -0.07%.
+- **Longer input device was slower.** XMCG at L = 2 or 4 added more drain junction
+  than it bought in gain, so it stays at L = 1.
+- **Extracted comparator oscillated at the fast corner.** The inverter chain's tracks
+  ran beside the sense and bias tracks. The tracks and their risers were reordered.
+- **87 fF of wiring on sense.** sense now takes a short track in the middle channel,
+  20 fF extracted.
+- **Decision timed from the trip point.** The step bench's operating point took the
+  dc value at the trip point, so the first decision read too fast. The dc value is
+  now the low step.
+- **Bisection lost its bounds.** Vectors made by ``let`` vanish at each ``op``, so the
+  bounds are kept in ``set`` variables.
+- **DRC.** An mcon without li under the tie contacts, tap rows too narrow for
+  licon.7, and NMOS devices too far from a substrate tie (LU.2) were fixed with li
+  under the contacts, 0.5 um tap rows and a tap row above the NMOS devices.
+- **1 MHz not reached.** With the comparator deciding in under 1 us, the search was
+  still wrong at 1 MHz at tt and from 500 kHz at slow. At the sampling edge vgf had
+  not reached its value for the trial code, because the master charges C_f through the
+  bypass with a time constant of 0.6 to 1.1 us. The datasheet states 200 kHz, the
+  highest clock at which the code is right at every corner.
+
+Drawn DAC and core
+------------------
+
+- **met1 and met2 spacing in the DAC.** The switch strips landed 0.11 um from the base
+  cascode's drain strips on the iout track. The switch pitch is now the cascode finger
+  pitch, offset by half.
+- **mcon not covered by li (ct.4).** The li on the DAC's vdd spine was extended past
+  the mcon.
+- **met1 area in the core.** The strap on the shared middle strip of the 0.42/20
+  pull-up pair was below the minimum area, and was lengthened.
+- **Empty leg currents.** The DNL bench's first run printed no leg currents, because
+  each operating point drops the vectors of the one before. The values are carried in
+  string variables.
+- **DNL row at tt only.** ``samples = 10`` alone ran at the typical corner. The row
+  names its three corners, as the trim row does.

@@ -114,8 +114,8 @@ def test_search_deck_windows_follow_the_supply_steps():
     assert names == ["untrimmed", "trimmed", "supply0", "supply1"]
     starts = [start for _, start, _ in windows]
     assert starts == sorted(starts)
-    assert "126u 1.62" in deck and "151u 1.98" in deck
-    assert "tran 50n 175u" in deck
+    assert "88.5u 1.62" in deck and "104.5u 1.98" in deck
+    assert "tran 50n 119.5u" in deck
 
 
 def test_search_deck_drops_settle_with_tmode():
@@ -124,10 +124,10 @@ def test_search_deck_drops_settle_with_tmode():
     settle = next(line for line in deck.splitlines() if line.startswith("Vsettle"))
     tmode = next(line for line in deck.splitlines() if line.startswith("Vtmode"))
     load = next(line for line in deck.splitlines() if line.startswith("Vload_code"))
-    assert "100u 1.8 100.002u 0" in settle
-    assert "100u 1.8 100.002u 0" in tmode
-    assert "110u" not in settle
-    assert "99.002u 1.8" in load
+    assert "72.5u 1.8 72.502u 0" in settle
+    assert "72.5u 1.8 72.502u 0" in tmode
+    assert "82.5u" not in settle
+    assert "71.502u 1.8" in load
 
 
 def test_search_deck_temperature():

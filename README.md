@@ -103,21 +103,30 @@ and rebuilds; the row named must then fail.
 
 | Fault | Block | Row that catches it |
 |---|---|---|
-| `startup_pullup_on_en`: start-up pull-up gated by en instead of its complement | core (circuit) | startup |
+| `startup_pullup_on_en`: start-up pull-up gated by en instead of its complement, in the drawn core and its schematic | core (circuit and layout) | startup, and core_startup in `signoff/fq_core.toml` |
 | `settle_pin_on_en`: the array's settle pin wired to en at the top level, so the filter is never in circuit | top level (circuit) | model_noise: the model's 5.06 nA against 8.32 nA from .noise of the whole circuit, 39% apart (the CI run above) |
 | `bypass_drain_on_vss`: the bypass switch's drain via dropped on the vss shield | array (layout) | array_noise, through its filter check |
 | `round_polarity`: the rounding leg follows tmode instead of its complement | search (logic) | logic_bench |
 
-## Array layout
+## Layout
 
-![fq_array](doc/fq_array.png)
+Each analog block is drawn by its own gdstk script in `layout/`, from the device
+primitives in `layout/devices.py`, and `make layout-png` draws the pictures below from
+the GDS with KLayout. Areas are signoff's CELL.area_um2 from the CI run named under
+Results.
 
-`layout/fq_array.py` draws the array with gdstk: 44,963 um2 (signoff's
-fq_array.area_um2). The master, the test unit and the eight sinks are ten identical
-degenerated cascode units, whose two bottom fingers are mirrored about the centre
-of one row of 22 columns, with a dummy at each end. R_f is one res_xhigh_po
-serpentine of 10,000 squares, C_f sixteen MOS capacitors in four rows. vgf runs
-between vss tracks from the sinks to C_f. The picture is made by `make layout-png`.
+| Block | Area (um2) | Drawing |
+|---|---|---|
+| fq_core | 20,262 | 80 mirror units in eight rows, the two branches alternating along a row and swapping from row to row; MN1 (two devices) and MN2 (eight) in one row as D A A B A A A A B A A D; resistors as matched strips with dummies; the start-up apart |
+| fq_dac | 30,657 | 11 x 13 grid of 3/8 units inside a ring of dummies, every leg point-symmetric about the centre, where bit 0's unit sits; cascodes as 8 um fingers below, switches under them |
+| fq_array | 44,963 | ten degenerated cascode units whose fingers are mirrored about the centre of one row of 22 columns, dummies at the ends; R_f one res_xhigh_po serpentine of 10,000 squares; C_f sixteen MOS capacitors in four rows |
+| fq_comparator | 34,906 | diode and copy as two 80/10 fingers a side between dummies (X D C C D X), their source resistors as strips D D C C C C D D; sense kept on a short middle track |
+| total of the analog blocks | 130,788 | the trim logic is placed and routed on its own by the flow (`flow/`) |
+
+![fq_core](doc/layout/fq_core.png)
+![fq_dac](doc/layout/fq_dac.png)
+![fq_array](doc/layout/fq_array.png)
+![fq_comparator](doc/layout/fq_comparator.png)
 
 ## Trim sequence
 
@@ -127,15 +136,16 @@ The tester trims each chip once, at 27 C and 1.8 V:
 |---|---|
 | Enable and wait for settling | en high, settle high for 10 us after enable or the end of power-up |
 | Enter test mode | trst_n pulsed low, tmode and settle high, 20 uA drawn out of pad |
-| Search | seven rising tclk edges at 100 kHz; the first only loads bit 5 |
+| Search | seven rising tclk edges at 100 kHz, or at up to 200 kHz; the first only loads bit 5 |
 | Read the result | code_out[5:0] when done is high |
-| Leave test mode | tmode and settle low together, at least 5 us after done rises |
-| Normal mode | code_out written to the configuration register that drives code_in; settle high for 10 us after a change of code_in |
+| Load the register | code_out written to the configuration register that drives code_in, while tmode is still high |
+| Leave test mode | the pad current stopped, then tmode and settle low together, at least 5 us after done rises |
 
 settle must stay high for the whole search, because each trial reaches the gate line
 only through the bypass. tmode and trst_n must change at least 100 ns away from a
-rising tclk edge. A second entry into test mode keeps the result, and a new search
-needs a trst_n pulse.
+rising tclk edge. The pad is held at vss while tmode is low, so a tester that lets go
+of the pad late does no harm. A second entry into test mode keeps the result, and a
+new search needs a trst_n pulse.
 
 ## Tools
 
@@ -147,8 +157,8 @@ The project needs these tools, which the `chip` machine provides:
 - ngspice 45 with XSPICE's d_cosim and the Icarus Verilog shim (`ivlng`), and
   Icarus Verilog 13.
 - The SKY130 kit in `$PDK_ROOT` (`sky130A`, with `sky130_fd_sc_hd`).
-- Magic, Netgen and KLayout, which signoff runs for the array's DRC, LVS and
-  extraction. KLayout also draws the layout's picture.
+- Magic, Netgen and KLayout, which signoff runs for each drawn block's DRC, LVS and
+  extraction. KLayout also draws the layout pictures.
 - OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD, Yosys and OpenSTA, which take
   the trim search through the sky130hd flow.
 - Python 3 with NumPy, and pytest, matplotlib and gdstk, which `make test` installs
@@ -160,14 +170,15 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make main` | builds the search and the array's layout from source and runs the whole circuit at tt: search, then normal mode; prints the eight output currents (`i0` to `i7`, uA) and the trim code |
-| `make test` | unit tests, then `signoff run` on `signoff/fq_array.toml` and `signoff/fraquil.toml` over every row, corner and planted fault, then prints `signoff/pending` |
+| `make main` | builds the search and the four blocks' layouts from source and runs the whole circuit at tt: search, then normal mode; prints the eight output currents (`i0` to `i7`, uA) and the trim code |
+| `make test` | unit tests, then `signoff run` on the configuration of each drawn block (`signoff/fq_array.toml`, `fq_dac.toml`, `fq_core.toml`, `fq_comparator.toml`) and on `signoff/fraquil.toml` over every row, corner and planted fault, then prints `signoff/pending` |
 
 `bash .ci/run` installs the system packages and runs `make test`, as CI does.
 `make gmid` sweeps the gm/ID tables that the devices were sized from,
 `make comparator` records the comparator's decision time and threshold at the
-three corners, `make layout` draws the array into `build/gds`, and
-`make layout-png` remakes its picture. `make flow` takes the trim search through the
+three corners, `make tclk` runs the search at tclk from 100 kHz to 2 MHz at the three
+corners, `make layout` draws the four blocks into `build/gds`, and `make layout-png`
+remakes their pictures. `make flow` takes the trim search through the
 OpenROAD flow into `build/flow`. `make curves` runs the datasheet's curve benches and
 the model bench into `build/curves`, `make datasheet-plots` draws the datasheet's
 plots from them, and `make characteristics RUN_NAME=... SIGNOFF_RUNS=...` makes its
@@ -180,11 +191,11 @@ the crossed corners and the 50-sample trim run, which take longer than CI allows
 |---|---|
 | `spice/` | one block a file: `fq_core`, `fq_dac`, `fq_array`, `fq_comparator`; the logic wrapper `fq_logic`; the top level `fraquil` |
 | `rtl/` | the trim search `fq_trim_sar.sv` and its d_cosim pin wrapper |
-| `layout/` | the gdstk script of the array and the script of its picture |
+| `layout/` | one gdstk script a drawn block (`fq_core`, `fq_dac`, `fq_array`, `fq_comparator`), their device primitives (`devices.py`) and the script of the pictures |
 | `benches/` | ngspice decks, the trim, noise and model command benches, the array's noise deck, the logic testbench, the gm/ID sweep, the datasheet's curve decks |
 | `model/` | the Python model of errors and noise: noise integrator, mismatch estimates, trim yield over many chips |
 | `flow/` | the OpenROAD flow of the trim search on sky130hd: script, design configuration, SDC |
-| `signoff/` | the configurations of the whole circuit and of the drawn array, the locked limits' copies, `pending` |
+| `signoff/` | the configurations of the whole circuit and of each drawn block, the locked limits' copies, `pending` |
 | `corners/` | the crossed-corner configuration and the summaries of the crossed and mismatch runs |
 | `tests/` | unit tests of the benches' measurements, the model, the flow script and the datasheet scripts, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet with its plots and table generator, design review, design failures, crossed corners, the array's picture |
+| `doc/` | datasheet with its plots and table generator, design review, design failures, crossed corners and the tclk sweep, the layout pictures |
