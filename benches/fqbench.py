@@ -201,6 +201,9 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
         "",
         ".control",
         "set num_threads=1",
+        "* The search needs no tighter tolerance than the simulator's default, and the",
+        "* project-wide 1e-4 doubles its CPU time.",
+        "option reltol=1e-3",
     ]
     if temp is not None:
         lines.append(f"option temp={temp}")

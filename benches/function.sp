@@ -64,6 +64,10 @@ Xtop vdd 0 en settle tmode tclk trst_n code_in0 code_in1 code_in2 code_in3 code_
 
 .control
 set num_threads=1
+
+* The search needs no tighter tolerance than the simulator's default, and the project-wide
+* 1e-4 doubles its CPU time.
+option reltol=1e-3
 save v(vdd) v(pad) v(code_in0) v(code_in1) v(code_in2) v(code_in3) v(code_in4) v(code_in5) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(done) v(xtop.xbias.xarray.vgm) v(xtop.xbias.xarray.vgf) v(out0) v(out7) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
 tran 50n $&t_stop
 
