@@ -143,11 +143,14 @@ foreach case 1 2 3 4 5
   end
 
   * ERROR WHEN SETTLE FALLS
-  * Whatever error is left when the bypass opens decays with R_f C_f, near 1 ms.
+  * Whatever error is left when the bypass opens decays with R_f C_f, near 1 ms. The current
+  * is averaged over the last 0.5 us before the edge, because a single time point of a
+  * source current carries the integration's ringing, up to 0.14% at sf, 1.98 V, -30 C.
   if $case < 4
     let release_worst = 0
+    let window_start = $release - 0.5e-6
     foreach k 0 1 2 3 4 5 6 7
-      meas tran at_release find i(vs$k) at=$release
+      meas tran at_release avg i(vs$k) from=$&window_start to=$release
       let final = {$final_plot}.finals[$k]
       let release_error = abs(-at_release - final)/abs(final)*100
       if release_error > release_worst

@@ -214,6 +214,13 @@ Settling before settle falls
   unchanged, the larger vbp capacitance took longer to pull down, and the error when
   settle fell rose from 0.048 to 0.071% at the slow corner. The kick devices were
   doubled with the core (0.84/10), and the error fell to 0.026%.
+- **Ringing read as a settling error.** The first crossed run of the settle deck with
+  every block extracted read 0.137% at sf, 1.98 V, -30 C when settle fell, against the
+  0.1% target. The outputs' node voltages, vgf, vgm and vcas lay within 0.01 mV of the
+  operating point at that moment, and the output current read 0.13% high at one time
+  point and 0.14% low at another run's last point. A single time point of a source's
+  current carries the integration's ringing. The deck now averages each output's
+  current over the last 0.5 us before settle falls, which reads 0.0047% at that crossing.
 
 Comparator for a faster search
 ------------------------------
