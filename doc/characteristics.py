@@ -28,6 +28,9 @@ PARAMETERS = {
     "settle_ramp_100us": "Settling to 1% after a 100 us supply ramp",
     "settle_tmode_exit": "Settling to 1% after leaving test mode",
     "settle_tmode_reentry": "Settling to 1% after a second visit to test mode",
+    "settle_release_enable": "Output error when settle falls, 10 us after enable",
+    "settle_release_ramp_1us": "Output error when settle falls, after a 1 us supply ramp",
+    "settle_release_ramp_100us": "Output error when settle falls, after a 100 us supply ramp",
     "supply_current": "Supply current, normal mode, outputs and comparator excluded",
     "startup": "Core start-up to 1% after 1 us and 100 us supply ramps",
     "core_loop": "Core positive-feedback loop gain, peak",
@@ -39,6 +42,11 @@ PARAMETERS = {
     "yield": "Predicted post-trim yield",
     "gm_temperature": "Replica gm change, -30 to 85 C, fixed code",
     "ripple_40mhz": "Output change for 20 mV supply ripple at 40 MHz",
+    "core_startup": "Core alone, start-up to 1% after 1 us and 100 us supply ramps",
+    "dac_dnl": "DAC alone, worst DNL over 64 codes, mismatch samples",
+    "comparator_threshold": "Comparator alone, threshold error, mismatch samples",
+    "comparator_decision_up": "Comparator alone, decision for a 0.35% step up",
+    "comparator_decision_down": "Comparator alone, decision for a 0.35% step down",
 }
 
 # Benches whose figures come from neither a schematic nor a layout

@@ -78,7 +78,9 @@ bench:
 - array and DAC: ``compliance`` (row compliance, which the specification sets at the
   slow corner alone and which we also hold at every crossing);
 - whole circuit: ``function``, the trim search with the logic acting, then normal
-  mode;
+  mode, and ``settle``, which gives the settling rows and each output's error at the
+  moment settle falls (rows settle_release_enable, settle_release_ramp_1us and
+  settle_release_ramp_100us, held to 0.1%);
 - noise: ``noise``.
 
 The function bench feeds two rows. The function row carries ``at = {temp = 27}``,
@@ -95,8 +97,8 @@ Running
 
 Every crossing is a make target of its own, so ``make -j 4 crossed`` runs four
 crossings at once. Each runs ``signoff sim corners/crossed.toml startup loop
-comparator_dc compliance function noise --corner CROSSING -j 2 --out
-build/crossed/CROSSING``. Each crossing has its own run, because signoff drops a
+comparator_dc compliance function noise settle --corner CROSSING -j 2 --out
+build/crossed/CROSSING``. ``CROSSED_BENCHES`` on the make command line runs a subset. Each crossing has its own run, because signoff drops a
 row's figures at every corner as soon as one of its runs fails. The target writes
 the commit and ``git status --short`` to ``build/crossed/tree.txt`` before the first
 run, keeps each crossing's output in ``build/crossed/CROSSING.log`` and its tables in
@@ -299,6 +301,117 @@ figure includes R_f's thermal noise, added by the bench. R_f reads the same at -
 and 85 C, because the kit's res_xhigh_po loses its temperature coefficient in
 ngspice. Compliance is worst at the hot crossings with resistors high, where the
 trimmed current is highest and the cascode reference's drop is largest.
+
+Settling with the drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settle bench joined the crossings after the core moved to 10 uA a branch. Its
+record is ``make -j 4 crossed CROSSED_BENCHES=settle`` on a clean tree of commit
+e019ffe, with the core, the DAC, the array and the comparator simulated from their
+extractions. It took 16.5 minutes while a CI run shared the machine. Every settle
+row held at every crossing. The error when settle falls is each output's current
+averaged over the last 0.5 us before the edge, against its normal-mode operating
+point, and the worst is 0.047% (ss, 85 C, 1.62 V) against the 0.1% of the own
+settle_release rows.
+
+.. list-table:: Settling and the error when settle falls
+   :header-rows: 1
+
+   * - Crossing
+     - enable (us)
+     - 1 us ramp (us)
+     - at release after enable (%)
+     - after the 1 us ramp (%)
+     - after the 100 us ramp (%)
+   * - ``sf_1v62_cold``
+     - 5.5
+     - 5.1
+     - 0.001
+     - 0.001
+     - 0.000
+   * - ``sf_1v62_hot``
+     - 6.7
+     - 6.3
+     - 0.002
+     - 0.005
+     - 0.012
+   * - ``sf_1v98_cold``
+     - 4.1
+     - 2.9
+     - 0.005
+     - 0.005
+     - 0.005
+   * - ``sf_1v98_hot``
+     - 4.9
+     - 4.6
+     - 0.011
+     - 0.011
+     - 0.009
+   * - ``fs_1v62_cold``
+     - 5.7
+     - 5.4
+     - 0.001
+     - 0.001
+     - 0.001
+   * - ``fs_1v62_hot``
+     - 7.0
+     - 6.7
+     - 0.039
+     - 0.024
+     - 0.013
+   * - ``fs_1v98_cold``
+     - 4.6
+     - 4.1
+     - 0.002
+     - 0.002
+     - 0.004
+   * - ``fs_1v98_hot``
+     - 5.1
+     - 5.0
+     - 0.010
+     - 0.010
+     - 0.010
+   * - ``ss_1v62_hot``
+     - 7.4
+     - 7.0
+     - 0.047
+     - 0.021
+     - 0.013
+   * - ``ff_1v62_cold``
+     - 4.7
+     - 4.5
+     - 0.003
+     - 0.002
+     - 0.000
+   * - ``ff_rchigh_1v62``
+     - 6.4
+     - 6.1
+     - 0.004
+     - 0.001
+     - 0.014
+   * - ``ff_rchigh_1v98``
+     - 4.3
+     - 4.3
+     - 0.015
+     - 0.013
+     - 0.010
+   * - ``ss_rclow_1v62``
+     - 6.6
+     - 6.1
+     - 0.014
+     - 0.007
+     - 0.000
+   * - ``ss_rclow_1v98``
+     - 3.9
+     - 3.7
+     - 0.004
+     - 0.004
+     - 0.004
+
+The 100 us ramp reads 0 us at every crossing, because the outputs are already
+within 1% when the ramp ends. The first crossed run of this bench read each current at
+one time point and gave 0.137% at ``sf_1v98_cold``, which was the integration's
+ringing on the source current, not an error of the gate line (doc/failures.rst).
 
 Mismatch at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

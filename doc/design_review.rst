@@ -340,7 +340,8 @@ otherwise, and each names the run that made it.
      - The settle deck prints each case's worst output error at the moment settle
        falls, and three own rows (settle_release_enable, settle_release_ramp_1us,
        settle_release_ramp_100us) hold it to 0.1% at every corner. The settle deck
-       is in ``make crossed``, whose record is in doc/corners.rst.
+       is in ``make crossed``: with every block extracted the error when settle falls
+       is 0.047% at worst over the fourteen crossings (doc/corners.rst).
    * - R23
      - medium
      - tt, function deck with tclk at 500 kHz and at 1 MHz: the search ended at

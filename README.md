@@ -23,36 +23,39 @@ search clocked by the tester sets the DAC code.
 
 ## Results
 
-The array (fq_array) is drawn, and every bench simulates its Magic extraction
-(capacitance only). The core, the DAC, the comparator and the logic's kit cells are
-simulated from their schematics with estimated wire loads. signoff therefore labels
-the rows of `signoff/fraquil.toml` "met on the schematic", since not every block has
-a layout. The figures below come from one `bash .ci/run` on a clean clone of commit
-a8e3b90 with a copy of the shared folder beside it, empty HOME and CI=true (tables
-`build/signoff/fraquil/spec/table.md` and `build/signoff/fq_array/spec/table.md`).
-The corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V,
--30 C) and fast (ff, resistors and capacitors low, 1.98 V, 85 C). The trim and
-function rows run at 27 C at each corner, as the production trim does.
+All four analog blocks are drawn. Every bench of `signoff/fraquil.toml` simulates
+the Magic extractions (capacitance only) of the core, the DAC, the array and the
+comparator, and the logic's kit cells from the kit's netlists. The wires between
+blocks keep estimated loads, because the blocks are not yet placed together. signoff
+labels these rows "met on the schematic", because the kit cells have no extraction
+of their own. Each drawn block also has its own configuration of kind analog, which
+simulates its extraction alone. The figures below come from one `bash .ci/run` on a
+clean clone of commit e019ffe with a copy of the shared folder beside it, empty HOME
+and CI=true (tables `build/signoff/NAME/spec/table.md`). The corners are tt (1.8 V,
+27 C), slow (ss, resistors and capacitors high, 1.62 V, -30 C) and fast (ff,
+resistors and capacitors low, 1.98 V, 85 C). The trim and function rows run at 27 C
+at each corner, as the production trim does.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_typical: worst output error after the search, whole circuit | 3 % | 0.25 | | |
-| function: the same at each process and supply, 27 C | 3 % | 0.25 | 0.23 | 0.24 |
-| trim: worst output error at 1.62, 1.8 and 1.98 V after the search at 1.8 V, 10 mismatch samples | 3 % | 1.00 | 0.87 | 1.19 |
-| untrimmed spread at mid code, 10 mismatch samples (reported) | | 7.2 | 9.8 | 29.1 |
-| noise: worst sink, 1 kHz to 10 MHz, with R_f's own noise | 10 nA rms | 5.06 | 4.37 | 5.83 |
-| array_noise: the extracted array alone (`signoff/fq_array.toml`) | 10 nA rms | 5.03 | 4.44 | 5.57 |
+| function_typical: worst output error after the search at 200 kHz, whole circuit | 3 % | 0.24 | | |
+| function: the same at each process and supply, 27 C | 3 % | 0.24 | 0.24 | 0.25 |
+| trim: worst output error at 1.62, 1.8 and 1.98 V after the search at 1.8 V, 10 mismatch samples | 3 % | 1.02 | 0.99 | 1.10 |
+| untrimmed spread at mid code, 10 mismatch samples (reported) | | 7.7 | 10.3 | 29.6 |
+| noise: worst sink, 1 kHz to 10 MHz, with R_f's own noise | 10 nA rms | 5.05 | 4.36 | 5.83 |
 | compliance: output change from 0.5 to 1.3 V | 1 % | | 0.059 | |
-| ripple_1mhz: output change for 20 mV on the supply | 0.2 % | 0.0089 | 0.016 | 0.0053 |
-| settle_enable | 20 us | 5.5 | 6.6 | 6.1 |
-| settle_ramp_1us | 20 us | 5.5 | 6.5 | 6.1 |
+| ripple_1mhz: output change for 20 mV on the supply | 0.2 % | 0.0092 | 0.017 | 0.0053 |
+| settle_enable | 20 us | 4.9 | 6.7 | 4.9 |
+| settle_ramp_1us | 20 us | 4.7 | 6.4 | 4.7 |
 | settle_ramp_100us | 20 us | 0 | 0 | 0 |
 | settle_tmode_exit (own row): tmode and settle falling together | 20 us | 0 | 0 | 0 |
 | settle_tmode_reentry (own row): test mode entered again without trst_n, then left | 20 us | 0 | 0 | 0 |
-| supply_current: normal mode, outputs and comparator excluded | 160 uA | 64.0 | | |
-| startup: core after 1 us and 100 us ramps | 20 us | 4.4 | 1.9 | 5.3 |
+| settle_release_enable (own row): output error when settle falls 10 us after enable | 0.1 % | 0.0006 | 0.036 | 0.0093 |
+| settle_release_ramp_1us and settle_release_ramp_100us (own rows): the same after the supply ramps | 0.1 % | 0.0013 | 0.023 | 0.0093 |
+| supply_current: normal mode, outputs and comparator excluded | 160 uA | 74.0 | | |
+| startup: core after 1 us and 100 us ramps | 20 us | 1.9 | 4.0 | 3.5 |
 | core_loop: peak loop gain | 1 | 0.52 | 0.51 | 0.53 |
-| model_noise: the model's integrated sink noise against .noise of the whole circuit | 15 % | 0.11 | | |
+| model_noise: the model's integrated sink noise against .noise of the whole circuit | 15 % | 1.49 | | |
 | yield: chips of 10,000 within 3% after trim, predicted by the model (reported) | | 100 | | |
 | logic_bench and logic_reset: failures and unknown outputs (Icarus) | 0 | 0 and 0 | | |
 | flow_violations: left after routing in the stock OpenROAD flow, sky130hd | 0 | 0 | | |
@@ -60,41 +63,47 @@ function rows run at 27 C at each corner, as the production trim does.
 | gm_temperature, stretch: replica gm from -30 to 85 C | 15 % | 7.4 | 8.3 | 6.1 |
 | ripple_40mhz, stretch | 1 % | 0.24 | 0.36 | 0.17 |
 
-The noise row adds R_f's thermal noise explicitly, because the kit's res_xhigh_po
-makes none in ngspice. Without it the same runs read 5.06, 4.37 and 5.83 nA
-(a difference under 0.01 nA at each corner). The settle_ramp_100us, settle_tmode_exit
-and settle_tmode_reentry rows read 0 because every output is already within 1% when
-the ramp ends or test mode is left. Leaving test mode moves the outputs by at most
-0.070% (slow), after the first visit and after a second one alike.
-Both configurations end in SIGNOFF PASS, and `signoff/pending` is empty.
-`signoff run signoff/fq_array.toml` passes DRC (KLayout and Magic), LVS, extraction,
-array_noise and its planted fault, and `signoff run signoff/fraquil.toml` passes its
-20 spec items and its three planted faults. The whole run took 14 min 6 s and 86
-CPU-minutes on 8 cores. The CI runs of commits ccf8e19 and 502e55c gave the same
-figures, to four significant digits, for every row that they hold.
+The drawn blocks' own configurations, each on its extraction alone:
 
-The model bench (`benches/model.py`, tt only) finds code 28 by operating points,
-simulates the blocks at the corner with 20 fixed-seed samples of mismatch and process,
-and sums the sink's noise source by source: 5.055 nA against 5.061 nA from .noise of
-the whole circuit with the extracted array. The unit's bottom devices give 58% of the
-noise power and its source resistors 40%. Its 10,000 chips (fixed seed) all trim to
-within 3%: worst 1.43%, sigma 0.42%, and 1.5% sigma before trim at the reset code.
-The flow times the search at a 100 ns tclk (the tester runs at 10 us); hold and
-removal bind at both corners, on the path from done through the restart to the
-search's clear pins.
+| Row | Configuration | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| array_noise: the array alone, fed 20 uA through a cascoded PMOS source | `fq_array.toml` | 10 nA rms | 5.03 | 4.44 | 5.57 |
+| core_startup: the core alone into a DAC-like load, after 1 us and 100 us ramps | `fq_core.toml` | 20 us | 2.3 | 4.0 | 3.4 |
+| dac_dnl (own row): worst DNL over 64 codes from each leg's current, 10 mismatch samples | `fq_dac.toml` | 0.5 LSB | 0.32 | 0.40 | 0.28 |
+| comparator_threshold (own row): trip point against the current in tin, 10 mismatch samples | `fq_comparator.toml` | 0.5 % | 0.29 | 0.27 | 0.34 |
+| comparator decision for a half-step (0.35%), up and down (reported) | `fq_comparator.toml` | | 659 and 959 ns | 692 and 848 ns | 708 and 719 ns |
+
+The noise row adds R_f's thermal noise explicitly, because the kit's res_xhigh_po
+makes none in ngspice. The settle_ramp_100us, settle_tmode_exit and
+settle_tmode_reentry rows read 0 because every output is already within 1% when the
+ramp ends or test mode is left. The settle_release rows average each output's current
+over the last 0.5 us before settle falls. Every configuration ends in SIGNOFF PASS:
+each drawn block passes DRC (KLayout and Magic), LVS, extraction and its rows, and
+`signoff/fraquil.toml` passes its 23 spec items and its three planted faults.
+`signoff/pending` is empty. The whole run took 23 min 48 s and 130 CPU-minutes on 8
+cores, while the crossed and curve runs below shared the machine. The CI run of
+commit 6dc03c1, which differs only in reading the settle_release rows at one time
+point, gave the same figures for every other row in 22 min 44 s and 112 CPU-minutes.
+
+The model bench (`benches/model.py`, tt only) builds each sink's noise from its
+equations, with each device's density from that device alone at its operating point
+and gm, gds, R_s and I_d from operating points of the blocks: 4.98 nA against 5.05 nA
+from .noise of the whole circuit, 1.49% apart. The bottom devices give 57% of the
+model's noise power (2.8% of it flicker) and the source resistors 42%. Its 10,000
+chips (fixed seed) all trim to within 3%. The flow times the search at a 100 ns tclk;
+hold and removal bind at both corners.
 
 The search finds code 28 at tt, 40 at slow and 14 at fast (27 C, 1.8 V). A chip
-trimmed at 27 C then carries 20.05 uA at tt, 17.22 uA at -30 C (slow, -13.8%) and
-22.74 uA at 85 C (fast, +14.0%), from the settle bench's operating points in the same
-CI run. The constant-gm core holds gm, not current, over temperature (gm_temperature
-above).
+trimmed at 27 C then carries about 14% less current at -30 C and 14% more at 85 C
+(the datasheet's drift table). The constant-gm core holds gm, not current, over
+temperature (gm_temperature above).
 
-The comparator's records come from `make comparator` (tt, slow and fast, schematic
-array): threshold error -0.009, +0.034 and -0.046%, decision times of 2.9 to 4.5 us
-for half-unit steps of 0.27 to 0.37%, and pad movement under 5.1 mV. Every row held at
-fourteen crossings of process, supply, temperature and passives (`make -j 4
-crossed`), and the trim row held for all 50 samples of `make mismatch` at the fast
-corner (worst 1.22%, mean 0.65%, sigma 0.25%). Both are kept in `doc/corners.rst`.
+The search is right at every corner up to 200 kHz, and the datasheet states that
+clock as the maximum. At 500 kHz the slow corner ends one code high, because the
+gate line, which the master charges through the bypass, settles with a time constant
+of 0.6 us at tt and 1.1 us at slow (`make tclk`, doc/corners.rst). The settle deck's
+error when settle falls stayed under 0.1% at all fourteen crossings of `make crossed`
+(0.047% at worst, ss at 85 C and 1.62 V), also in doc/corners.rst.
 
 ## Planted faults
 
@@ -104,7 +113,7 @@ and rebuilds; the row named must then fail.
 | Fault | Block | Row that catches it |
 |---|---|---|
 | `startup_pullup_on_en`: start-up pull-up gated by en instead of its complement, in the drawn core and its schematic | core (circuit and layout) | startup, and core_startup in `signoff/fq_core.toml` |
-| `settle_pin_on_en`: the array's settle pin wired to en at the top level, so the filter is never in circuit | top level (circuit) | model_noise: the model's 5.06 nA against 8.32 nA from .noise of the whole circuit, 39% apart (the CI run above) |
+| `settle_pin_on_en`: the array's settle pin wired to en at the top level, so the filter is never in circuit | top level (circuit) | model_noise: the model's 4.98 nA against 7.29 nA from .noise of the whole circuit, 31.8% apart (the CI run above) |
 | `bypass_drain_on_vss`: the bypass switch's drain via dropped on the vss shield | array (layout) | array_noise, through its filter check |
 | `round_polarity`: the rounding leg follows tmode instead of its complement | search (logic) | logic_bench |
 
