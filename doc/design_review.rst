@@ -379,6 +379,8 @@ otherwise, and each names the run that made it.
        test mode at the fast corner, far below the threshold's resolution. The
        procedure also asks the tester to let go first.
      - The function deck's tester holds the pad current through the exit and lets go
-       3 us later. It prints the pad's lowest voltage (function.pad_min_mv, -9 to -12
-       mV at the three corners in design runs) and the largest output departure after
-       the exit (function.exit_departure_pct, under 0.18%).
+       3 us later. It prints the pad's lowest voltage (function.pad_min_mv) and the
+       largest output departure after the exit (function.exit_departure_pct). In the
+       CI run of e019ffe they read -10.2, -12.0 and -9.0 mV and 0.098, 0.131 and
+       0.078% at tt, slow and fast. A copy with the pad switch removed read -528 mV at
+       tt (``signoff sim`` of the function deck).
