@@ -1,4 +1,5 @@
 PYTHON ?= python3
+comma := ,
 BUILD := build
 CONFIG := signoff/fraquil.toml
 
@@ -31,16 +32,34 @@ comparator: logic layout
 	  done; \
 	done
 
-# The search at tclk from 100 kHz to 2 MHz at each corner, outside CI. A missed row is a
-# result here, so the exit is not read, but a run that printed no code fails the target.
-TCLK_PERIODS := 10u,5u,2u,1u,666.7n,500n
+# The search at 27 C at each corner, with pad currents just below and above the currents
+# that decide bit 5 (code 32) and bit 4 (codes 16 and 48), at tclk from 100 to 200 kHz,
+# outside CI. The pad currents come from the static transfer with the rounding leg off.
+# A missed row is a result here, so signoff's exit is not read, but a run that printed no
+# code fails the summary.
+TCLK_PERIODS := 10u,8u,6.667u,5u
+TCLK_CORNERS := tt slow fast
 TCLK_OUT ?= $(BUILD)/tclk
 
-tclk: logic layout
-	-signoff sim $(CONFIG) function --corner tt,slow,fast --at tclk_period=$(TCLK_PERIODS) -j 2 \
-	  --out $(TCLK_OUT) > $(TCLK_OUT).log 2>&1
-	cat $(TCLK_OUT).log
-	test -f $(TCLK_OUT)/spec/table.md && ! grep -q "| not measured" $(TCLK_OUT)/spec/table.md
+.PRECIOUS: $(TCLK_OUT)/%.log
+
+tclk: $(TCLK_CORNERS:%=$(TCLK_OUT)/%.log)
+	$(PYTHON) corners/tclk.py summary $(TCLK_CORNERS:%=$(TCLK_OUT)/%/spec/function) \
+	  > $(TCLK_OUT)/summary.md
+	cat $(TCLK_OUT)/summary.md
+
+$(TCLK_OUT)/codes.log: logic layout
+	mkdir -p $(TCLK_OUT)
+	{ date -u; git rev-parse HEAD; git status --short; } > $(TCLK_OUT)/tree.txt
+	signoff sim $(CURVES_CONFIG) codes --corner $(subst $(eval) ,$(comma),$(TCLK_CORNERS)) \
+	  --at temp=27 --at round=0 -j 3 --out $(TCLK_OUT)/codes > $@ 2>&1 || { cat $@; exit 1; }
+
+$(TCLK_OUT)/%.log: $(TCLK_OUT)/codes.log
+	currents=$$($(PYTHON) corners/tclk.py points $(TCLK_OUT)/codes/spec/codes/$*_round_0.0_temp_27.0/codes.data) \
+	  || exit 1; \
+	signoff sim $(CONFIG) function --corner $* --at temp=27 --at ipad=$$currents \
+	  --at tclk_period=$(TCLK_PERIODS) -j 3 --out $(TCLK_OUT)/$* > $@ 2>&1; \
+	cat $@
 
 # SIGN-OFF
 # Every configuration runs, and the target fails if any did.
@@ -183,3 +202,27 @@ mismatch: logic layout
 	$(PYTHON) corners/mismatch_summary.py $(BUILD)/mismatch/spec/values.csv \
 	  --samples $(MISMATCH_SAMPLES) > $(BUILD)/mismatch.summary
 	cat $(BUILD)/mismatch.summary
+
+# 3-SIGMA RECORDS
+# The DAC's DNL and the comparator's threshold from 50 samples at each corner, drawn with a
+# seed other than the one that CI's ten samples use. Outside CI.
+SIGMA_SEED := 7
+SIGMA_SAMPLES := 50
+SIGMA := $(BUILD)/sigma
+
+.PHONY: sigma
+
+sigma: layout
+	mkdir -p $(SIGMA)
+	{ date -u; git rev-parse HEAD; git status --short; } > $(SIGMA)/tree.txt
+	signoff sim signoff/fq_dac.toml dac --corner tt,slow,fast --seed $(SIGMA_SEED) \
+	  --samples $(SIGMA_SAMPLES) -j 3 --out $(SIGMA)/dac > $(SIGMA)/dac.log 2>&1; \
+	  cat $(SIGMA)/dac.log
+	signoff sim signoff/fq_comparator.toml comparator --corner tt,slow,fast --seed $(SIGMA_SEED) \
+	  --samples $(SIGMA_SAMPLES) -j 3 --out $(SIGMA)/comparator > $(SIGMA)/comparator.log 2>&1; \
+	  cat $(SIGMA)/comparator.log
+	$(PYTHON) corners/mismatch_summary.py $(SIGMA)/dac/spec/values.csv --row dac_dnl \
+	  --samples $(SIGMA_SAMPLES) > $(SIGMA)/summary.md
+	$(PYTHON) corners/mismatch_summary.py $(SIGMA)/comparator/spec/values.csv \
+	  --row comparator_threshold --samples $(SIGMA_SAMPLES) | tail -n +3 >> $(SIGMA)/summary.md
+	cat $(SIGMA)/summary.md

@@ -118,13 +118,13 @@ def window_measures(phase, start_us, stop_us):
 
 
 # SEARCH DECK
-# The tester's clock runs at 200 kHz, the highest rate that the datasheet states. Seven rising
-# edges from 30 us end the search at 60 us, and test mode is left half a period away from an
-# edge, as the tester's rules ask.
-TCLK_US = 5
+# The tester's clock runs at 100 kHz, the highest rate that the datasheet states. Seven rising
+# edges from 30 us end the search at 90 us. The result is read and test mode is left half a
+# period away from an edge, as the tester's rules ask.
+TCLK_US = 10
 FIRST_EDGE_US = 30
-SEARCH_DONE_US = FIRST_EDGE_US + 6 * TCLK_US + 5
-EXIT_US = SEARCH_DONE_US + 7.5
+SEARCH_DONE_US = FIRST_EDGE_US + 6.5 * TCLK_US
+EXIT_US = SEARCH_DONE_US + TCLK_US
 MID_CODE = 32
 
 
@@ -195,7 +195,7 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
     lines += [
         "",
         "Xtop vdd 0 en settle tmode tclk trst_n code_in0 code_in1 code_in2 code_in3 code_in4 code_in5",
-        "+ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done pad",
+        "+ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done valid pad",
         "+ out0 out1 out2 out3 out4 out5 out6 out7 fraquil",
         f".include {expand('$ROOT/benches/channel_loads.spice')}",
         "",
@@ -211,6 +211,8 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
         f"tran 50n {stop}u 0 100n",
         f"meas tran done_level find v(done) at={SEARCH_DONE_US + 2}u",
         'echo "done_level = $&done_level"',
+        f"meas tran valid_level find v(valid) at={SEARCH_DONE_US + 2}u",
+        'echo "valid_level = $&valid_level"',
     ]
     for bit in range(6):
         lines += [f"meas tran level find v(code_out{bit}) at={SEARCH_DONE_US + 2}u",
@@ -225,6 +227,8 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
 def found_code(figures, supply):
     if need(figures, "done_level") < supply / 2:
         raise BenchError("the search did not finish")
+    if need(figures, "valid_level") < supply / 2:
+        raise BenchError("the search ended with valid low: the comparator never read both ways")
     return sum(1 << bit for bit in range(6) if need(figures, f"code_out{bit}") > supply / 2)
 
 

@@ -10,7 +10,7 @@ Vload vload 0 {vdd}
 * The first of seven rising tclk edges comes at 10 us and done rises on the seventh. The
 * configuration register is loaded 5 us after done, test mode is left 10 us after done, and
 * the outputs are read 50 us later. The tester lets go of the pad 3 us after the exit.
-.param tclk_period = 5u    $ 200 kHz, the highest tclk that the datasheet states
+.param tclk_period = 10u   $ 100 kHz, the highest tclk that the datasheet states
 .param t_done = {10u + 6*tclk_period}
 .param t_load = {t_done + 5u}
 .param t_exit = {t_done + 10u}
@@ -35,8 +35,11 @@ Rtrst trst_src trst_n 1k
 Rtclk tclk_src tclk 1k
 
 * TESTER ON THE PAD
-* The tester still draws its current as tmode falls, and lets go 3 us later.
-Ipad pad 0 pwl(0 0 3u 0 4u 20u {t_release} 20u {t_release + 1u} 0)
+* The tester still draws its current as tmode falls, and lets go 3 us later. ipad = 0 is a
+* probe that never touched the pad.
+.param ipad = 20u
+.csparam ipad = {ipad}
+Ipad pad 0 pwl(0 0 3u 0 4u {ipad} {t_release} {ipad} {t_release + 1u} 0)
 Cpad pad 0 50p
 Rpad pad 0 10Meg
 
@@ -57,7 +60,7 @@ Xreg5 load code_out5 por_n 0 0 vdd vdd code_in5 sky130_fd_sc_hd__dfstp_1
 
 * DUT
 Xtop vdd 0 en settle tmode tclk trst_n code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
-+ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done pad
++ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done valid pad
 + out0 out1 out2 out3 out4 out5 out6 out7 fraquil
 
 .include $ROOT/benches/channel_loads.spice
@@ -68,7 +71,7 @@ set num_threads=1
 * The search needs no tighter tolerance than the simulator's default, and the project-wide
 * 1e-4 doubles its CPU time.
 option reltol=1e-3
-save v(vdd) v(pad) v(code_in0) v(code_in1) v(code_in2) v(code_in3) v(code_in4) v(code_in5) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(done) v(xtop.xbias.xarray.vgm) v(xtop.xbias.xarray.vgf) v(out0) v(out7) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
+save v(vdd) v(pad) v(code_in0) v(code_in1) v(code_in2) v(code_in3) v(code_in4) v(code_in5) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4) v(code_out5) v(done) v(valid) v(xtop.xbias.xarray.vgm) v(xtop.xbias.xarray.vgf) v(out0) v(out7) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
 tran 50n $&t_stop
 
 * FOUND CODE
@@ -81,7 +84,13 @@ foreach bit 0 1 2 3 4 5
   end
 end
 meas tran done_level find v(done) at=$&t_read
+meas tran valid_level find v(valid) at=$&t_read
 print code
+if valid_level > supply/2
+  echo "valid = 1"
+else
+  echo "valid = 0"
+end
 
 * REGISTER
 * The register holds its reset code at done and the found code at the exit.
@@ -101,14 +110,18 @@ print reset_code
 print loaded
 
 * OUTPUTS
+* Each output is judged against the tester's current, which the search copies.
+let target_ua = ipad*1e6
 let worst = 0
 foreach k 0 1 2 3 4 5 6 7
   meas tran current avg i(vs$k) from=$&t_read to=$&t_stop
   let ua = -current*1e6
   echo "i$k = $&ua"
-  let error = abs(ua - 20)/20*100
-  if error > worst
-    let worst = error
+  if target_ua > 0.001
+    let error = abs(ua - target_ua)/target_ua*100
+    if error > worst
+      let worst = error
+    end
   end
 end
 
@@ -146,7 +159,11 @@ else
     if abs(offset_mv) > 1 or vgf < 0 or vgf > supply or vgm < 0 or vgm > supply
       echo "function: filter node outside its range, no figure"
     else
-      echo "error_pct = $&worst"
+      if target_ua < 0.001
+        echo "function: no pad current, so no target and no error figure"
+      else
+        echo "error_pct = $&worst"
+      end
     end
   end
 end

@@ -10,15 +10,17 @@
 * mode at the trimmed code after a finished search, where the logic has already turned
 * the rounding leg on, lets go of the pad, and drops tmode and settle together. In the
 * re-entry case a trimmed chip in normal mode enters test mode again without trst_n, so the
-* logic keeps its code and rounding leg, and leaves it as in the exit case. The second
-* pulses on settle, tmode and the pad come from sources of their own, which stay at 0
+* logic keeps its code and rounding leg, and leaves it as in the exit case. The late-settle
+* cases leave test mode as the exit case does, with settle falling settle_lag after tmode. The
+* second pulses on settle, tmode and the pad come from sources of their own, which stay at 0
 * in the other cases.
 .param tramp = 1u
 .param ten = 20u
 .param en_follow = 0
 .param exit_case = 0
 .param texit = 40u
-.param tsettle = {exit_case ? texit : max(tramp, ten) + 10u}
+.param settle_lag = 0
+.param tsettle = {exit_case ? texit + settle_lag : max(tramp, ten) + 10u}
 .param reentry = 0
 .param tenter = 30u
 .param treexit = 70u
@@ -57,6 +59,7 @@ source $ROOT/benches/dc_trim.script
 op
 source $ROOT/benches/filter_check.script
 set final_plot = $curplot
+let final_vgf = v(xdut.xbias.xarray.vgf)
 let finals = vector(8)
 foreach k 0 1 2 3 4 5 6 7
   let finals[$k] = -i(vs$k)
@@ -71,7 +74,7 @@ setscale output
 wrdata settle_finals.data finals
 
 * TRANSIENTS
-foreach case 1 2 3 4 5
+foreach case 1 2 3 4 5 6 7 8 9
   if $case = 1
     alterparam tramp = 1u
     alterparam ten = 20u
@@ -118,6 +121,33 @@ foreach case 1 2 3 4 5
     set stop = 130u
     set name = tmode_reentry
   end
+  if $case > 5
+    alterparam tramp = 1u
+    alterparam ten = 1.001u
+    alterparam en_follow = 1
+    alterparam exit_case = 1
+    alterparam reentry = 0
+    alterparam texit = 25u
+    set start = 25u
+    set stop = 75.5u
+    set name = exit_lag
+  end
+  if $case = 6
+    alterparam settle_lag = 0.2u
+    set lag = 0.2
+  end
+  if $case = 7
+    alterparam settle_lag = 0.5u
+    set lag = 0.5
+  end
+  if $case = 8
+    alterparam settle_lag = 1u
+    set lag = 1
+  end
+  if $case = 9
+    alterparam settle_lag = 2u
+    set lag = 2
+  end
   reset
   tran 20n $stop 0 50n
   wrdata settle_{$name}.data v(en) v(settle) v(tmode) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
@@ -138,7 +168,7 @@ foreach case 1 2 3 4 5
     end
   end
   let settle_us = worst*1e6
-  if $filter_ok = 1
+  if $filter_ok = 1 and $case < 6
     echo "{$name}_us = $&settle_us"
   end
 
@@ -158,11 +188,33 @@ foreach case 1 2 3 4 5
       end
     end
     echo "{$name}_release_pct = $&release_worst"
+    meas tran vgf_at_release avg v(xdut.xbias.xarray.vgf) from=$&window_start to=$release
+    let vgf_offset_mv = (vgf_at_release - {$final_plot}.final_vgf)*1000
+    echo "{$name}_release_vgf_mv = $&vgf_offset_mv"
   end
 
   * The exit cases also give their largest departure from the final value.
-  if $case > 3
+  if $case = 4 or $case = 5
     echo "{$name}_peak_pct = $&peak"
+  end
+
+  * ERROR 50 US AFTER A LATE SETTLE
+  * The exit is tmode falling at texit. Each output is averaged over 0.5 us from 50 us after
+  * it, and judged against its normal-mode operating point.
+  if $case > 5
+    let lag_worst = 0
+    let lag_from = $start + 50e-6
+    let lag_to = lag_from + 0.5e-6
+    foreach k 0 1 2 3 4 5 6 7
+      meas tran after_exit avg i(vs$k) from=$&lag_from to=$&lag_to
+      let final = {$final_plot}.finals[$k]
+      let lag_error = abs(-after_exit - final)/abs(final)*100
+      if lag_error > lag_worst
+        let lag_worst = lag_error
+      end
+    end
+    echo "settle falling $lag us after tmode"
+    echo "{$name}_pct = $&lag_worst"
   end
 end
 .endc

@@ -16,6 +16,8 @@ DRIFT_FIGURES = ("code", "trim_current_ua", "corner_current_ua", "drift_pct")
 PARAMETERS = {
     "function_typical": "Output error after trim, whole circuit, corner's temperature",
     "function": "Output error after trim, whole circuit, 27 C",
+    "function_valid": "valid after the search, 1 when high, 27 C",
+    "function_no_pad": "valid after a search with no pad current, 27 C",
     "trim": "Output error after trim, 1.62 to 1.98 V, mismatch samples",
     "untrimmed_spread": "Output error before trim, mid code, mismatch samples",
     "noise": "Output noise current, 1 kHz to 10 MHz, worst sink",
@@ -31,7 +33,8 @@ PARAMETERS = {
     "settle_release_enable": "Output error when settle falls, 10 us after enable",
     "settle_release_ramp_1us": "Output error when settle falls, after a 1 us supply ramp",
     "settle_release_ramp_100us": "Output error when settle falls, after a 100 us supply ramp",
-    "supply_current": "Supply current, normal mode, outputs and comparator excluded",
+    "settle_exit_lag": "Output error 50 us after leaving test mode, settle 0.2 to 2 us late",
+    "supply_current": "Supply current, normal mode, outputs excluded",
     "startup": "Core start-up to 1% after 1 us and 100 us supply ramps",
     "core_loop": "Core positive-feedback loop gain, peak",
     "logic_bench": "Trim search bench failures",

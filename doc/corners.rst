@@ -455,84 +455,55 @@ The worst trimmed error uses 41% of the 3% limit, and mean plus three sigma is
 1.39%. The spread before trim is mostly the fast corner's own offset (its codes sit
 near 14 against 28 at tt), with a sigma of 1.7% from mismatch.
 
+Three-sigma records of the DAC and the comparator
+-------------------------------------------------
+
+CI holds the DAC's DNL and the comparator's threshold error on ten fixed-seed
+samples at each corner, which cannot show a 3-sigma figure. ``make sigma`` runs each
+block's own configuration on its extraction with 50 samples at tt, slow and fast,
+drawn with seed 7 (CI draws with signoff's default seed)::
+
+    signoff sim signoff/fq_dac.toml dac --corner tt,slow,fast --seed 7 --samples 50 -j 3
+    signoff sim signoff/fq_comparator.toml comparator --corner tt,slow,fast --seed 7 \
+        --samples 50 -j 3
+
+``corners/mismatch_summary.py`` gives the mean, the sigma (sample standard
+deviation), mean minus and plus three sigma and the largest magnitude at each corner,
+and fails unless every corner has exactly 50 finite figures. Both rows are held to
+their limits at mean plus and minus three sigma.
+
+SIGMA_RECORD
+
 Tester clock sweep
 ------------------
 
 The search takes one tclk period per trial, and each period must cover the DAC, the
 gate line through the closed bypass, the test unit, the comparator's mirror and its
-decision. ``make tclk`` runs the function bench at tclk periods of 10, 5, 2 and 1 us,
-666.7 ns and 500 ns (100 kHz to 1.5 and 2 MHz) at tt, slow and fast, two runs at a
-time::
+decision. A trial is hardest when the pad current lies just beside the current of
+the trial code, so the sweep places the pad there. ``make tclk`` first runs the codes
+curve deck at 27 C with the rounding leg off at tt, slow and fast (the currents that
+the search compares), and ``corners/tclk.py points`` takes from it eight pad currents
+a corner: 0.5% and 0.15% below and above the code 32 current, which decides bit 5,
+and 0.15% below and above the code 16 and code 48 currents, which decide bit 4. The
+function bench then runs at each corner at 27 C, as the tester trims, at each pad
+current and at tclk periods of 10, 8, 6.667 and 5 us (100 to 200 kHz)::
 
-    signoff sim CONFIG function --corner tt,slow,fast \
-        --at tclk_period=10u,5u,2u,1u,666.7n,500n -j 2 --out TCLK_OUT
+    signoff sim signoff/fraquil.toml function --corner CORNER --at temp=27 \
+        --at ipad=CURRENTS --at tclk_period=10u,8u,6.667u,5u -j 3 --out build/tclk/CORNER
 
-``CONFIG`` defaults to ``signoff/fraquil.toml`` and ``TCLK_OUT`` to ``build/tclk``. A
-missed function row is kept as a result, and the target fails only when a run
-printed no figure. Signoff runs the bench once for each row that uses it, so every
-corner is run at its own temperature (row function_typical) and at 27 C (row
-function). A search is right when it finds the same code as at 100 kHz and
-function.error_pct is within 3%.
+``corners/tclk.py summary`` reads the code and valid that every run printed, fails
+when a run printed neither, and gives the highest clock at which every code equals
+the one found at 100 kHz. A run that missed a function row is kept as a result.
 
-The recorded run was made on 2026-12-20 on the working tree that adds this comparator
-to commit 2e3f17f, with ``make tclk CONFIG=... TCLK_OUT=...`` naming a configuration
-that includes ``signoff/fraquil.toml`` and adds the layout of fq_comparator. The array
-and the comparator were simulated from their extractions (capacitance only), and the
-core, the DAC and the logic's kit cells from their schematics. The comparator was the drawn one with the degenerated mirror
-(two 80/10 pfet_01v8_lvt fingers a side on about 7.9 kOhm of res_high_po).
+TCLK_RECORD
 
-.. list-table:: Found code and function.error_pct (%) by tclk period
-   :header-rows: 1
+Earlier sweep at one pad current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - Period
-     - tt
-     - slow, -30 C
-     - fast, 85 C
-     - slow, 27 C
-     - fast, 27 C
-   * - 10 us
-     - 28, 0.24
-     - 55, 0.00
-     - 6, 0.02
-     - 40, 0.23
-     - 14, 0.24
-   * - 5 us
-     - 28, 0.24
-     - 55, 0.00
-     - 6, 0.02
-     - 40, 0.23
-     - 14, 0.24
-   * - 2 us
-     - 28, 0.24
-     - 56, 0.92
-     - 6, 0.02
-     - 39, 1.31
-     - 14, 0.24
-   * - 1 us
-     - 32, 5.23
-     - 60, 4.63
-     - 6, 0.02
-     - 48, 8.38
-     - 15, 1.26
-   * - 666.7 ns
-     - 32, 5.23
-     - 62, 6.48
-     - 3, 5.10
-     - 48, 8.38
-     - 15, 1.26
-   * - 500 ns
-     - 32, 5.23
-     - 63, 7.41
-     - 3, 5.10
-     - 56, 16.98
-     - 32, 26.77
-
-The search is right at every corner up to 200 kHz (5 us). At 500 kHz the slow corner
-ends one code high at both temperatures, at 1 MHz tt is wrong too, and only the fast
-corner at 85 C holds to 1 MHz.
-
-The late node is the gate line, not the comparator. We reran two of the failing cases
-with the gate line, the mirror gate, sense and cmp saved:
+The first sweep, at the function deck's one pad current a corner and at 100 kHz to
+2 MHz, found the search right at every corner up to 200 kHz, one code high at slow
+from 500 kHz and wrong at tt at 1 MHz. Two failing cases were rerun with the gate
+line, the mirror gate, sense and cmp saved:
 
 - tt at 1 MHz: the first trial moves the code from 0 to 32. At the next edge vgf had
   reached 0.829 V against 0.850 V settled at code 32, so the test current was still
@@ -544,6 +515,6 @@ with the gate line, the mirror gate, sense and cmp saved:
   kept. The time constant there is near 1.1 us.
 
 In both cases sense was still clamped low at the sampling edge and cmp was right for
-the test current that had arrived. The comparator alone decides a half-step (0.35%
-of 20 uA) in 0.66 to 0.96 us at the three corners, extracted. A search at 1 MHz
-therefore needs a faster gate line (C_f charged through the bypass) as well.
+the test current that had arrived, so the late node is the gate line, not the
+comparator. That sweep rated tclk at 200 kHz, and the sweep above, with pad currents
+beside the boundaries, lowered the rating to 100 kHz.

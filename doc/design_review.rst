@@ -356,7 +356,7 @@ otherwise, and each names the run that made it.
        and 1.1 us at slow, so 1 MHz is not reached. The datasheet states 200 kHz.
      - ``make tclk`` (doc/corners.rst, Tester clock sweep): the code is right at
        every corner up to 200 kHz and wrong at slow from 500 kHz. The function rows run
-       at 200 kHz. The comparator's own configuration holds its threshold error within
+       at 200 kHz. The pad-current sweep of R28 later lowered the rating to 100 kHz. The comparator's own configuration holds its threshold error within
        0.5% at every corner with ten fixed-seed samples and reports its decision times.
    * - R24
      - low
@@ -384,3 +384,90 @@ otherwise, and each names the run that made it.
        CI run of e019ffe they read -10.2, -12.0 and -9.0 mV and 0.098, 0.131 and
        0.078% at tt, slow and fast. A copy with the pad switch removed read -528 mV at
        tt (``signoff sim`` of the function deck).
+
+Review of the drawn blocks
+--------------------------
+
+With the core, the DAC and the comparator drawn, one reviewer read every netlist, the
+RTL, most benches, the model and the sign-off configurations, and ran two decks at tt
+on the schematic. Separately, with every block extracted, the function deck ran at
+200 kHz at the fourteen crossings, at the slow corner (27 C) with the pad current
+swept across the bit-5 boundary at 100 and 200 kHz, and a deck shorted one output for
+100 us at tt. Four findings remained. R27 belongs to the output clamps, which come
+with the per-channel trim array. The other three are repaired here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 24 34
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R26
+     - high
+     - tt, code 28, test mode left with settle falling after tmode. The comparator's
+       bias legs were switched at their sources by tmode and released their gate
+       charge into vbp and vbpc, which feed every DAC leg and the master. The first
+       run of the new exit cases put every output 0.30 to 0.67% off 50 us after the
+       exit, decaying with R_f C_f over about 1 ms. The exit rows judge a 1% band and
+       read 0 us.
+     - The legs draw their current in both modes and are steered at their drains: a
+       low-threshold switch passes it to clampg or cgate in test mode, and a
+       standard-threshold PMOS follower dumps it to vss outside it, holding the
+       cascode's drain near its test-mode level. Each leg is four core units (about
+       0.9 uA), because five units without the old source switch lifted clampg until
+       the first cascode left saturation at slow. vbp and vbpc run between a vdd
+       track and a vss shield in the drawn comparator. Supply current rises by about
+       1.8 uA.
+     - Row ``settle_exit_lag`` (settle deck): settle falls 0.2, 0.5, 1 and 2 us after
+       tmode, and every output must be within 0.1% of its normal-mode operating point
+       50 us after the exit, at tt, slow and fast. ``signoff sim`` on the working
+       tree: 0.021% at tt and 0.025% at slow, against 0.67% before the fix.
+   * - R27
+     - high
+     - tt, trimmed, out3 shorted to vss for 100 us with settle low: every other
+       output reads -2.13% while it is shorted and +0.12% 470 us after. The unit's
+       bottom devices leave saturation and their gate charge moves vgf.
+     - Not repaired yet. A clamp on each output, off with under 0.01% leakage in
+       normal operation, is part of the redrawn array for per-channel trim.
+     - None yet. The collapse bench comes with the clamps.
+   * - R28
+     - medium
+     - slow corner, 27 C, 1.62 V, pad current 18.1 uA, just under code 32's current:
+       the search found code 31 at 100 kHz and 32 at 200 kHz. The gate line's time
+       constant at slow (about 1.1 to 1.4 us) left too little of a 5 us period for a
+       trial near its boundary, and the 200 kHz rating had been checked with one pad
+       current a corner.
+     - tclk is rated from a sweep of the pad current across the bit-5 and bit-4
+       boundaries at every corner. The sweep found codes one step off at 125 kHz at
+       slow (bit 4) and at 150 kHz at tt, so the datasheet rates tclk at 100 kHz, and
+       the function, trim and noise searches run at 100 kHz. The trim budget gains a
+       settling term.
+     - ``make tclk``, recorded in doc/corners.rst (Tester clock sweep): eight pad
+       currents a corner, 0.15 and 0.5% from the code 32 current and 0.15% from the
+       code 16 and code 48 currents, at 100, 125, 150 and 200 kHz.
+   * - R29
+     - medium
+     - No pad current (a broken probe) or en low during the search: every trial read
+       the copy above the pad, the search ended at code 0 with done high, and the chip
+       was set about 35% low with nothing flagged.
+     - valid rises with done only when the comparator read both high and low during
+       the search. Codes 0 and 63, which a working search never reaches, therefore
+       come with valid low. The trim and noise benches refuse a search that ends with
+       valid low.
+     - ``logic_bench``: every search over the 64 steps checks valid, and cases with
+       no pad current, cmp stuck high and cmp stuck low end with done high and valid
+       low. Row ``function_valid`` at every corner (valid high after each function
+       run) and row ``function_no_pad`` at tt (the function deck with no pad current
+       ends at code 0 with valid low). The flow times valid like done.
+
+The lesser points were taken up as follows. The crossed record of every bench but
+settle still predates the drawn core and comparator, and is to be run again with the
+redrawn array. The first inverter's comment gives its
+measured trip point, 0.77 V at slow to 0.9 V at fast. The settle-release rows print
+vgf's offset from its final value when settle falls. The comparator's threshold
+error and the DAC's DNL have 50-sample records at each corner with a seed other than
+CI's (doc/corners.rst), and the datasheet states their sigma and the trim
+temperature's tolerance.

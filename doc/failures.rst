@@ -277,3 +277,38 @@ Drawn DAC and core
   string variables.
 - **DNL row at tt only.** ``samples = 10`` alone ran at the typical corner. The row
   names its three corners, as the trim row does.
+
+Test-mode exit, valid flag and clock rating
+-------------------------------------------
+
+- **Comparator legs moved the core's lines at the exit.** The comparator's two bias
+  legs were switched at their sources by tmode, so leaving test mode released their
+  gate charge into vbp and vbpc, which feed every DAC leg and the master. With settle
+  falling 0.2 to 2 us after tmode, the new exit-lag cases of the settle deck read 0.30
+  to 0.67% at tt, 50 us after the exit (schematic core and DAC, the other blocks
+  extracted). The legs now draw their current in both modes and are steered at their
+  drains, and the same cases read 0.012 to 0.021% at tt and 0.011 to 0.025% at slow.
+- **Cascode in triode without the source switch.** With the source switch removed,
+  legs of five core units carried 1.1 uA instead of about 0.9 uA, because the switch
+  had dropped 17 to 20 mV across L = 8 devices in weak inversion. clampg rose to
+  1.31 V at slow and the first leg's cascode left saturation (Vds 47 mV against a Vdsat
+  of 146 mV), so its source moved 50 mV between the modes. The legs are now four
+  units each, which restores the old currents and levels.
+- **Wiring coupling to vbp and vbpc.** With the legs steered, the extracted
+  comparator still moved vbp by 3 mV and vbpc by 4.7 mV at the exit. tmodeb coupled
+  4.5 fF into vbp and the mirror gate 3.6 fF into vbpc on neighbouring tracks. vbp and
+  vbpc now run between the vdd track and a vss shield, and both couplings are under
+  0.4 fF.
+- **Testbench did not compile with the new port.** The logic testbench connects the
+  search with ``.*``, which found no valid. The testbench declares it.
+- **Restart case blind to a miscounted edge.** The first restart case used a
+  comparator stuck high, which overrides the sleeping comparator, so it could not
+  catch a flag that counted the edge that only loads bit 5. The case now loses the
+  pad current while the comparator is still asleep at that edge, and a copy of the
+  RTL that counts that edge fails it.
+- **200 kHz rated from one pad current a corner.** The first tclk sweep ran each
+  corner at the one pad current of the function deck, whose trials all stood far from
+  their boundaries. Pad currents 0.15% from the code 16, 32 and 48 currents give a
+  different code than at 100 kHz from 125 kHz at slow and from 150 kHz at tt, because
+  the gate line has not settled to within 0.15% when the trial is read. The rating is
+  now 100 kHz, taken from that sweep.

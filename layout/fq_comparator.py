@@ -9,19 +9,23 @@ from devices import LI, MET1, NSDM, NWELL, TAP, Canvas
 # the top channel and NMOS ones down to the bottom channel. Risers on the right join channels.
 Y_N = 0.0                      # NMOS diffusion bottom
 Y_P = 32.5                     # PMOS diffusion bottom
-FINGER_W = 80.0               # mirror finger height
+FINGER_W = 56.0               # mirror finger height
 TRACK_PITCH = 0.8
 
 # The inverter chain's nets keep to the far side of each channel, behind static tracks, because
 # their edges coupled into sense and the clamp's gates made the extracted comparator oscillate.
+# In the bottom channel vdd is that static track, since clampg runs beside them across the whole
+# mirror row.
+# vbp and vbpc run between the vdd track and a vss shield, because edges of tmode, tmodeb and the
+# mirror gate on neighbouring tracks reached the core's lines when test mode was entered or left.
 SWITCHING = ["stage1", "stage2", "stage3", "cmp"]
-BOTTOM_NETS = ["vss", "tmodeb", "vdd", "tin", "mirror", "ref1", "ref2", "ref3", "casc", "gref", "pad",
-               "cgd", "cgate", "clampg", "sense", "tmode", "vbp", "stage1", "stage2", "stage3", "cmp"]
-MIDDLE_NETS = ["sense", "clampg", "ckg", "gref", "cgate", "tin", "casc", "mirror", "vbpc", "vbp",
-               "tmodeb", "tmode", "vdd", "stage1", "stage2", "stage3"]
-TOP_NETS = ["stage3", "cmp", "stage2", "stage1", "tmodeb", "vdd", "park", "bias0", "bias1", "bias2",
-            "dmid", "cmid", "tin", "mirror", "sense", "casc", "clampg", "cgate", "dsrc", "csrc", "rd2",
-            "ckg", "gref", "ref1", "ref2", "ref3", "vss"]
+BOTTOM_NETS = ["vss", "tmodeb", "tin", "mirror", "ref1", "ref2", "ref3", "casc", "gref", "pad", "cgd",
+               "cgate", "clampg", "sense", "tmode", "vbp", "vdd", "stage1", "stage2", "stage3", "cmp"]
+MIDDLE_NETS = ["sense", "clampg", "ckg", "gref", "cgate", "tin", "casc", "mirror", "tmodeb", "tmode",
+               "vdd", "vbpc", "vbp", "vss", "stage1", "stage2", "stage3"]
+TOP_NETS = ["stage3", "cmp", "stage2", "stage1", "tmodeb", "vdd", "park", "bias1", "bias2", "steer1",
+            "steer2", "dmid", "cmid", "tin", "mirror", "sense", "casc", "clampg", "cgate", "dsrc",
+            "csrc", "rd2", "ckg", "gref", "ref1", "ref2", "ref3", "vss"]
 
 Y_BOTTOM0 = -3.0               # first bottom track, going down
 Y_MIDDLE0 = 17.0               # first middle track, going up
@@ -35,22 +39,29 @@ PMOS = [
     ("XMCU", 1, 1, True, "sense", "ckg", "vss", ("source",)),
     ("XMCC", 16, 1, True, "cmid", "casc", "sense", ("drain",)),
     ("XMDC", 16, 1, True, "dmid", "casc", "tin", ()),
-    ("XMX0", 80, 10, True, "vdd", "vdd", "vdd", ()),
-    ("XMD0", 80, 10, True, "dsrc", "mirror", "dmid", ()),
-    ("XMC0", 80, 10, True, "csrc", "mirror", "cmid", ()),
-    ("XMC1", 80, 10, True, "csrc", "mirror", "cmid", ()),
-    ("XMD1", 80, 10, True, "dsrc", "mirror", "dmid", ()),
-    ("XMX1", 80, 10, True, "vdd", "vdd", "vdd", ()),
+    ("XMX0", 56, 14, True, "vdd", "vdd", "vdd", ()),
+    ("XMD0", 56, 14, True, "dsrc", "mirror", "dmid", ()),
+    ("XMC0", 56, 14, True, "csrc", "mirror", "cmid", ()),
+    ("XMC1", 56, 14, True, "csrc", "mirror", "cmid", ()),
+    ("XMD1", 56, 14, True, "dsrc", "mirror", "dmid", ()),
+    ("XMD2", 56, 14, True, "dsrc", "mirror", "dmid", ()),
+    ("XMC2", 56, 14, True, "csrc", "mirror", "cmid", ()),
+    ("XMC3", 56, 14, True, "csrc", "mirror", "cmid", ()),
+    ("XMD3", 56, 14, True, "dsrc", "mirror", "dmid", ()),
+    ("XMX1", 56, 14, True, "vdd", "vdd", "vdd", ()),
     ("XPKD", 30, 1, True, "park", "tin", "tin", ()),
     ("XPKS", 4, 0.5, False, "vdd", "tmode", "park", ()),
     ("XGSP", 2, 2, True, "tin", "tmodeb", "mirror", ()),
     ("XGPU", 1, 0.5, False, "vdd", "tmode", "mirror", ()),
     ("XTIP", 0.84, 0.15, False, "vdd", "tmode", "tmodeb", ()),
-    ("XBSW", 1, 0.5, False, "vdd", "tmodeb", "bias0", ()),
-    ("XBP", 15, 8, True, "bias0", "vbp", "bias1", ()),
-    ("XBPC", 10, 4, True, "bias1", "vbpc", "clampg", ()),
-    ("XBP2", 15, 8, True, "bias0", "vbp", "bias2", ()),
-    ("XBPC2", 10, 4, True, "bias2", "vbpc", "cgate", ()),
+    ("XBP", 12, 8, True, "vdd", "vbp", "bias1", ()),
+    ("XBPC", 8, 4, True, "bias1", "vbpc", "steer1", ()),
+    ("XBON", 1, 0.35, True, "steer1", "tmodeb", "clampg", ()),
+    ("XBOFF", 0.42, 0.15, False, "steer1", "tmode", "vss", ()),
+    ("XBP2", 12, 8, True, "vdd", "vbp", "bias2", ()),
+    ("XBPC2", 8, 4, True, "bias2", "vbpc", "steer2", ()),
+    ("XBON2", 1, 0.35, True, "steer2", "tmodeb", "cgate", ()),
+    ("XBOFF2", 0.42, 0.15, False, "steer2", "tmode", "vss", ()),
     ("XMB", 0.42, 8, True, "vdd", "casc", "casc", ()),
     ("XI2P", 0.84, 0.5, False, "vdd", "stage1", "stage2", ()),
     ("XI3P", 0.84, 0.5, False, "vdd", "stage2", "stage3", ()),
@@ -78,7 +89,7 @@ NMOS = [
 
 # MIRROR RESISTORS
 # Strips D D C C C C D D; a strip's bottom net, then its top net.
-STRIP_W, STRIP_L, STRIP_PITCH = 4.5, 26.0, 5.5
+STRIP_W, STRIP_L, STRIP_PITCH = 9.0, 53.2, 10.0
 STRIPS = [("vdd", "rd1"), ("rd2", "rd1"), ("vdd", "rc1"), ("rc2", "rc1"),
           ("rc2", "rc3"), ("csrc", "rc3"), ("rd2", "rd3"), ("dsrc", "rd3")]
 TOP_JUMPERS = [(0, 1), (2, 3), (4, 5), (6, 7)]
@@ -141,9 +152,11 @@ def draw(c):
     x = 0.0
 
     # PMOS ROW
-    # The mirror fingers run X D C C D X, each tall device with an n-tap column after it.
+    # The mirror fingers run X D C C D D C C D X, each tall device with an n-tap column after it.
+    # A column reaches as high as the device after it, because the column on the far side of a
+    # 14 um finger alone does not keep the finger within the latch-up distance.
     pmos_middle = []
-    for name, w, l, lvt, source, gate, drain, down in PMOS:
+    for index, (name, w, l, lvt, source, gate, drain, down) in enumerate(PMOS):
         device = c.mos(x, Y_P, w, l, gate="bottom", implant="p", lvt=lvt)
         for terminal, net in (("source", source), ("drain", drain)):
             if terminal in down:
@@ -155,7 +168,8 @@ def draw(c):
         pmos_middle.append((device["gate"], gate))
         width = 2 * 0.29 + l
         if w > 12:
-            ntap_column(c, x + width + 1.3, Y_P, Y_P + w)
+            following = PMOS[index + 1][1] if index + 1 < len(PMOS) else 0
+            ntap_column(c, x + width + 1.3, Y_P, Y_P + max(w, following))
             x += width + 2.6
         else:
             x += width + 1.2
@@ -240,6 +254,9 @@ def draw(c):
     c.tap(x0, y_tie - 0.25, resistors_right, y_tie + 0.25, kind="p", strap=False)
     c.mcon(x0 + 0.5, y_tie)
     c.box(MET1, -3.0, y_tie - 0.3, x0 + 0.7, y_tie + 0.3)
+
+    # SHIELD
+    ch.xs["middle", "vss"] = [min(ch.xs["middle", "vbp"] + ch.xs["middle", "vbpc"])]
 
     # RISERS
     # Each net in more than one channel gets a met1 riser on the right, with a via at each

@@ -10,12 +10,15 @@ module fq_trim_sar (
   output logic [5:0] code,      // to the DAC legs
   output logic       round,     // half-unit leg
   output logic [5:0] code_out,
-  output logic       done
+  output logic       done,
+  output logic       valid      // done, with cmp read both high and low
 );
 
   logic [5:0] trial;
   logic [5:0] probe;            // bit under test, one-hot; zero before the start
   logic       restart;
+  logic       read_high;        // cmp high at some trial
+  logic       read_low;         // cmp low at some trial
 
   // RESTART
   // Test mode left before done clears the search at once, without a clock, because the
@@ -28,15 +31,19 @@ module fq_trim_sar (
   // settle since the last DAC change, and a second stage would cost a period per bit.
   always_ff @(posedge tclk or posedge restart) begin
     if (restart) begin
-      trial <= '0;
-      probe <= '0;
+      trial     <= '0;
+      probe     <= '0;
+      read_high <= 1'b0;
+      read_low  <= 1'b0;
     end else if (tmode && !done) begin
       if (probe == '0) begin
         trial <= 6'b100000;
         probe <= 6'b100000;
       end else begin
-        trial <= (cmp ? (trial & ~probe) : trial) | (probe >> 1);
-        probe <= probe >> 1;
+        trial     <= (cmp ? (trial & ~probe) : trial) | (probe >> 1);
+        probe     <= probe >> 1;
+        read_high <= read_high || cmp;
+        read_low  <= read_low || !cmp;
       end
     end
   end
@@ -55,5 +62,11 @@ module fq_trim_sar (
   assign code     = tmode ? trial : code_in;
   assign round    = !tmode || done;
   assign code_out = trial;
+
+  // RESULT CHECK
+  // A search whose trials all read the same way ends at code 0 or 63, as it does with no pad
+  // current or a comparator that never wakes. A working search never gets there, so such a
+  // result is flagged by leaving valid low.
+  assign valid = done && read_high && read_low;
 
 endmodule

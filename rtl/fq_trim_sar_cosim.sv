@@ -3,7 +3,7 @@
 
 module fq_trim_sar_cosim (
   input  logic [9:0]  pins_in,   // code_in[5:0], cmp, tmode, trst_n, tclk
-  output logic [13:0] pins_out   // done, code_out[5:0], round, code[5:0]
+  output logic [14:0] pins_out   // valid, done, code_out[5:0], round, code[5:0]
 );
 
   fq_trim_sar search (
@@ -15,7 +15,8 @@ module fq_trim_sar_cosim (
     .code     (pins_out[5:0]),
     .round    (pins_out[6]),
     .code_out (pins_out[12:7]),
-    .done     (pins_out[13])
+    .done     (pins_out[13]),
+    .valid    (pins_out[14])
   );
 
 endmodule

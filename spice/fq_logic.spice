@@ -3,7 +3,7 @@
 
 .subckt fq_logic vdd vss tclk trst_n tmode cmp code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
 + d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5 rnd rndn code_out0 code_out1 code_out2 code_out3
-+ code_out4 code_out5 done
++ code_out4 code_out5 done valid
 
 * INPUT CELLS
 * Each pin passes a kit buffer first, so the bridge sees a restored level and
@@ -27,16 +27,16 @@ Ain [%vd(b_code_in5 vss) %vd(b_code_in4 vss) %vd(b_code_in3 vss) %vd(b_code_in2 
 .model fq_logic_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
 
 Asearch [g_code_in5 g_code_in4 g_code_in3 g_code_in2 g_code_in1 g_code_in0 g_cmp g_tmode
-+ g_trst_n g_tclk] [g_done g_code_out5 g_code_out4 g_code_out3 g_code_out2 g_code_out1
++ g_trst_n g_tclk] [g_valid g_done g_code_out5 g_code_out4 g_code_out3 g_code_out2 g_code_out1
 + g_code_out0 g_round g_code5 g_code4 g_code3 g_code2 g_code1 g_code0] fq_logic_sar
 .model fq_logic_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/fq_trim_sar.vvp"]
 
 * The bridge drives only the first kit cell of each output, whose own supply
 * sets the swing that the DAC switches see.
-Aout [g_done g_code_out5 g_code_out4 g_code_out3 g_code_out2 g_code_out1 g_code_out0 g_round
-+ g_code5 g_code4 g_code3 g_code2 g_code1 g_code0] [a_done a_code_out5 a_code_out4 a_code_out3
-+ a_code_out2 a_code_out1 a_code_out0 a_round a_code5 a_code4 a_code3 a_code2 a_code1 a_code0]
-+ fq_logic_out
+Aout [g_valid g_done g_code_out5 g_code_out4 g_code_out3 g_code_out2 g_code_out1 g_code_out0
++ g_round g_code5 g_code4 g_code3 g_code2 g_code1 g_code0] [a_valid a_done a_code_out5
++ a_code_out4 a_code_out3 a_code_out2 a_code_out1 a_code_out0 a_round a_code5 a_code4 a_code3
++ a_code2 a_code1 a_code0] fq_logic_out
 .model fq_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * DAC SWITCH DRIVERS
@@ -63,5 +63,6 @@ Xbo3 a_code_out3 vss vss vdd vdd code_out3 sky130_fd_sc_hd__buf_2
 Xbo4 a_code_out4 vss vss vdd vdd code_out4 sky130_fd_sc_hd__buf_2
 Xbo5 a_code_out5 vss vss vdd vdd code_out5 sky130_fd_sc_hd__buf_2
 Xbod a_done vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+Xbov a_valid vss vss vdd vdd valid sky130_fd_sc_hd__buf_2
 
 .ends fq_logic

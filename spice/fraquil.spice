@@ -22,13 +22,13 @@ Cw_cmp cmp vss 20f
 
 * TOP
 .subckt fraquil vdd vss en settle tmode tclk trst_n code_in0 code_in1 code_in2 code_in3 code_in4
-+ code_in5 code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done pad out0 out1 out2
-+ out3 out4 out5 out6 out7
++ code_in5 code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done valid pad out0 out1
++ out2 out3 out4 out5 out6 out7
 Xbias vdd vss en settle tmode d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5 rnd rndn pad cmp
 + out0 out1 out2 out3 out4 out5 out6 out7 fraquil_bias
 Xlogic vdd vss tclk trst_n tmode cmp code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
 + d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5 rnd rndn code_out0 code_out1 code_out2 code_out3
-+ code_out4 code_out5 done fq_logic
++ code_out4 code_out5 done valid fq_logic
 
 * estimated wire loads, logic to DAC switches
 Cw_d0 d0 vss 15f

@@ -82,19 +82,26 @@ def levels(code, supply=1.8):
 
 
 def test_found_code_reads_the_bits_in_order():
-    figures = {"done_level": 1.8, **levels(37)}
+    figures = {"done_level": 1.8, "valid_level": 1.8, **levels(37)}
     assert fqbench.found_code(figures, 1.8) == 37
-    figures = {"done_level": 1.8, **levels(26)}
+    figures = {"done_level": 1.8, "valid_level": 1.8, **levels(26)}
     assert fqbench.found_code(figures, 1.8) == 26
 
 
 def test_found_code_needs_done():
     with pytest.raises(fqbench.BenchError):
-        fqbench.found_code({"done_level": 0.1, **levels(37)}, 1.8)
+        fqbench.found_code({"done_level": 0.1, "valid_level": 1.8, **levels(37)}, 1.8)
+
+
+def test_found_code_needs_valid():
+    with pytest.raises(fqbench.BenchError):
+        fqbench.found_code({"done_level": 1.8, "valid_level": 0.1, **levels(0)}, 1.8)
+    with pytest.raises(fqbench.BenchError):
+        fqbench.found_code({"done_level": 1.8, **levels(37)}, 1.8)
 
 
 def test_found_code_missing_bit_fails():
-    figures = {"done_level": 1.8, **levels(37)}
+    figures = {"done_level": 1.8, "valid_level": 1.8, **levels(37)}
     del figures["code_out5"]
     with pytest.raises(fqbench.BenchError):
         fqbench.found_code(figures, 1.8)
@@ -114,8 +121,8 @@ def test_search_deck_windows_follow_the_supply_steps():
     assert names == ["untrimmed", "trimmed", "supply0", "supply1"]
     starts = [start for _, start, _ in windows]
     assert starts == sorted(starts)
-    assert "88.5u 1.62" in deck and "104.5u 1.98" in deck
-    assert "tran 50n 119.5u" in deck
+    assert "121.0u 1.62" in deck and "137.0u 1.98" in deck
+    assert "tran 50n 152.0u" in deck
 
 
 def test_search_deck_drops_settle_with_tmode():
@@ -124,10 +131,10 @@ def test_search_deck_drops_settle_with_tmode():
     settle = next(line for line in deck.splitlines() if line.startswith("Vsettle"))
     tmode = next(line for line in deck.splitlines() if line.startswith("Vtmode"))
     load = next(line for line in deck.splitlines() if line.startswith("Vload_code"))
-    assert "72.5u 1.8 72.502u 0" in settle
-    assert "72.5u 1.8 72.502u 0" in tmode
-    assert "82.5u" not in settle
-    assert "71.502u 1.8" in load
+    assert "105.0u 1.8 105.002u 0" in settle
+    assert "105.0u 1.8 105.002u 0" in tmode
+    assert "115.0u" not in settle
+    assert "104.002u 1.8" in load
 
 
 def test_search_deck_temperature():
@@ -138,6 +145,49 @@ def test_search_deck_temperature():
                                                   if line.startswith("tran "))
     deck, _ = fqbench.search_deck(env, "fixture.spice", 1.8)
     assert "option temp" not in deck
+
+
+# TOP-LEVEL PORTS
+# Every instance of the top level and of the logic wrapper connects each port to the net of
+# the same name, with vss on ground in the benches.
+SPICE = Path(fqbench.ROOT) / "spice"
+
+
+def subckt_ports(text, name):
+    line = next(line for line in fqbench.logical_lines(text)
+                if line.split()[:2] == [".subckt", name])
+    return line.split()[2:]
+
+
+def instance_nodes(text, instance, cell):
+    line = next(line for line in fqbench.logical_lines(text) if line.split()[0] == instance)
+    words = line.split()
+    assert words[-1] == cell
+    return words[1:-1]
+
+
+def test_top_level_has_valid_after_done():
+    ports = subckt_ports((SPICE / "fraquil.spice").read_text(), "fraquil")
+    assert ports[ports.index("done") + 1] == "valid"
+
+
+def test_logic_wrapper_connected_by_name():
+    top = (SPICE / "fraquil.spice").read_text()
+    ports = subckt_ports((SPICE / "fq_logic.spice").read_text(), "fq_logic")
+    assert "valid" in ports
+    assert instance_nodes(top, "Xlogic", "fq_logic") == ports
+
+
+@pytest.mark.parametrize("bench", ["function", "search"])
+def test_benches_connect_the_top_level_by_name(bench):
+    if bench == "function":
+        text = (Path(fqbench.ROOT) / "benches" / "function.sp").read_text()
+    else:
+        env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+        text, _ = fqbench.search_deck(env, "fixture.spice", 1.8)
+    ports = subckt_ports((SPICE / "fraquil.spice").read_text(), "fraquil")
+    expected = ["0" if port == "vss" else port for port in ports]
+    assert instance_nodes(text, "Xtop", "fraquil") == expected
 
 
 # FILTER RESISTOR

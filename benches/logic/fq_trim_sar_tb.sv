@@ -14,6 +14,7 @@ module fq_trim_sar_tb;
   logic       round;
   logic [5:0] code_out;
   logic       done;
+  logic       valid;
 
   real threshold;                // pad current in DAC steps
   int  failures = 0;
@@ -26,23 +27,38 @@ module fq_trim_sar_tb;
   // comparator is powered down outside test mode, where it holds cmp low, and reads
   // correctly only WAKE after tmode rises. The inertial rise delay drops a shorter pulse.
   localparam real WAKE = 4200.0;
+  typedef enum {WORKING, STUCK_HIGH, STUCK_LOW} comparator_state_t;
+  comparator_state_t comparator = WORKING;
   logic awake;
 
   assign #(WAKE, 0) awake = tmode;
-  always_comb cmp = awake && ((real'(code) + (round ? 0.5 : 0.0)) > threshold);
+  always_comb
+    case (comparator)
+      STUCK_HIGH: cmp = 1'b1;
+      STUCK_LOW:  cmp = 1'b0;
+      default:    cmp = awake && ((real'(code) + (round ? 0.5 : 0.0)) > threshold);
+    endcase
 
   always #(PERIOD / 2) tclk = !tclk;
 
   task automatic check_known(input string where);
     // a reduction is unknown when any bit is x or z
-    if ((^{code, round, code_out, done}) === 1'bx) begin
+    if ((^{code, round, code_out, done, valid}) === 1'bx) begin
       unknown_outputs++;
-      $display("unknown output %s: code=%b round=%b code_out=%b done=%b", where, code, round,
-               code_out, done);
+      $display("unknown output %s: code=%b round=%b code_out=%b done=%b valid=%b", where, code,
+               round, code_out, done, valid);
     end
   endtask
 
-  task automatic search(input real target, output logic [5:0] result);
+  // valid must stay low until done and then take the expected level.
+  task automatic check_valid(input string where, input logic expected);
+    if (valid !== (done && expected)) begin
+      failures++;
+      $display("%s: valid=%b with done=%b, expected %b at done", where, valid, done, expected);
+    end
+  endtask
+
+  task automatic search(input real target, input logic expect_valid, output logic [5:0] result);
     threshold = target;
     @(negedge tclk) trst_n = 1'b0;
     @(negedge tclk) begin
@@ -52,6 +68,7 @@ module fq_trim_sar_tb;
     // The rounding leg stays off until done, then turns on while still in test mode.
     repeat (7) @(negedge tclk) begin
       check_known("during the search");
+      check_valid($sformatf("threshold %0.2f", target), expect_valid);
       if (round !== done) begin
         failures++;
         $display("threshold %0.2f: round=%b with done=%b in test mode", target, round, done);
@@ -63,9 +80,9 @@ module fq_trim_sar_tb;
     end
     result = code_out;
     repeat (2) @(negedge tclk);
-    if (code_out !== result) begin
+    if (code_out !== result || valid !== expect_valid) begin
       failures++;
-      $display("threshold %0.2f: result moved after done", target);
+      $display("threshold %0.2f: result or valid moved after done", target);
     end
     tmode = 1'b0;
   endtask
@@ -73,6 +90,8 @@ module fq_trim_sar_tb;
   logic [5:0] result;
   real        fractions[3] = '{0.1, 0.5, 0.9};  // places of the threshold inside a step
   int         drop_edges[3] = '{1, 3, 6};        // edges of a search after which tmode falls
+  real        reentry_targets[2] = '{28.5, 63.5};
+  logic       reentry_valid[2] = '{1'b1, 1'b0};
 
   // RESET
   initial begin
@@ -88,9 +107,11 @@ module fq_trim_sar_tb;
     end
 
     // SEARCH OVER EVERY STEP
+    // Codes 0 and 63 are reached only with cmp reading one way throughout, so they end with
+    // valid low, as a missing pad current does.
     for (int step = 0; step < 64; step++) begin
       foreach (fractions[index]) begin
-        search(step + fractions[index], result);
+        search(step + fractions[index], step != 0 && step != 63, result);
         if (result != step) begin
           failures++;
           $display("threshold %0.2f: found %0d, expected %0d", step + fractions[index], result, step);
@@ -113,15 +134,76 @@ module fq_trim_sar_tb;
       end
     end
 
-    // TEST MODE WITHOUT RESET
-    // A second test-mode entry without trst_n keeps the result.
-    tmode = 1'b1;
-    repeat (3) @(negedge tclk);
-    if (code !== result || !done) begin
+    // COMPARATOR THAT NEVER CHANGES
+    // With no pad current every trial reads the copy above the pad. A stuck comparator reads
+    // one way too, and either search must end with done high and valid low.
+    search(-1.0, 1'b0, result);
+    if (result !== 6'd0) begin
       failures++;
-      $display("test mode again without reset: code=%0d done=%b", code, done);
+      $display("no pad current: found %0d, expected 0", result);
+    end
+    comparator = STUCK_HIGH;
+    search(28.5, 1'b0, result);
+    if (result !== 6'd0) begin
+      failures++;
+      $display("cmp stuck high: found %0d, expected 0", result);
+    end
+    comparator = STUCK_LOW;
+    search(28.5, 1'b0, result);
+    if (result !== 6'd63) begin
+      failures++;
+      $display("cmp stuck low: found %0d, expected 63", result);
+    end
+    comparator = WORKING;
+    @(negedge tclk);
+
+    // TEST MODE WITHOUT RESET
+    // A second test-mode entry without trst_n keeps the result and its valid level, even
+    // where the comparator would now read otherwise.
+    foreach (reentry_targets[index]) begin
+      search(reentry_targets[index], reentry_valid[index], result);
+      @(negedge tclk);
+      threshold = 40.5;
+      tmode = 1'b1;
+      repeat (3) @(negedge tclk);
+      check_known("test mode again without reset");
+      if (code !== result || !done || valid !== reentry_valid[index]) begin
+        failures++;
+        $display("test mode again without reset: code=%0d done=%b valid=%b, expected %0d and %b",
+                 code, done, valid, result, reentry_valid[index]);
+      end
+      tmode = 1'b0;
+      @(negedge tclk);
+    end
+
+    // READINGS CLEARED ON RESTART
+    // cmp reads high at the second edge and low at the third, then tmode drops and the pad
+    // current is lost. The restart must forget both readings. tmode returns 1 us before an
+    // edge, so the comparator is still asleep and low at the edge that loads bit 5, which
+    // must not count as a reading either.
+    threshold = 28.5;
+    @(negedge tclk) trst_n = 1'b0;
+    @(negedge tclk) begin
+      trst_n = 1'b1;
+      tmode = 1'b1;
+    end
+    repeat (3) @(posedge tclk);
+    #(PERIOD / 10) begin
+      tmode = 1'b0;
+      threshold = -1.0;
+    end
+    #(PERIOD * 8 / 10) tmode = 1'b1;
+    repeat (7) @(negedge tclk) begin
+      check_known("after a restart without pad current");
+      check_valid("restart without pad current", 1'b0);
+    end
+    if (!done || code_out !== 6'd0) begin
+      failures++;
+      $display("restart without pad current: found %0d with done=%b, expected 0", code_out,
+               done);
     end
     tmode = 1'b0;
+    @(negedge tclk);
 
     // TEST MODE LEFT DURING A SEARCH
     // tmode falls 1 us after an edge and returns 1 us before the next, so no edge sees it
@@ -136,7 +218,10 @@ module fq_trim_sar_tb;
       repeat (drop_edges[index]) @(posedge tclk);
       #(PERIOD / 10) tmode = 1'b0;
       #(PERIOD * 8 / 10) tmode = 1'b1;
-      repeat (7) @(negedge tclk) check_known("after a return to test mode");
+      repeat (7) @(negedge tclk) begin
+        check_known("after a return to test mode");
+        check_valid($sformatf("tmode left after edge %0d", drop_edges[index]), 1'b1);
+      end
       if (!done || code_out !== 6'd28) begin
         failures++;
         $display("tmode left after edge %0d: found %0d with done=%b, expected 28",

@@ -145,10 +145,10 @@ The tester trims each chip once, at 27 C and 1.8 V:
 |---|---|
 | Enable and wait for settling | en high, settle high for 10 us after enable or the end of power-up |
 | Enter test mode | trst_n pulsed low, tmode and settle high, 20 uA drawn out of pad |
-| Search | seven rising tclk edges at 100 kHz, or at up to 200 kHz; the first only loads bit 5 |
-| Read the result | code_out[5:0] when done is high |
+| Search | seven rising tclk edges at 100 kHz, the highest clock rated; the first only loads bit 5 |
+| Read the result | code_out[5:0] when done is high; valid low rejects the chip |
 | Load the register | code_out written to the configuration register that drives code_in, while tmode is still high |
-| Leave test mode | the pad current stopped, then tmode and settle low together, at least 5 us after done rises |
+| Leave test mode | the pad current stopped, then tmode and settle low together (settle up to 2 us late), at least 5 us after done rises |
 
 settle must stay high for the whole search, because each trial reaches the gate line
 only through the bypass. tmode and trst_n must change at least 100 ns away from a
@@ -185,8 +185,10 @@ On a fresh machine, from the repository's root:
 `bash .ci/run` installs the system packages and runs `make test`, as CI does.
 `make gmid` sweeps the gm/ID tables that the devices were sized from,
 `make comparator` records the comparator's decision time and threshold at the
-three corners, `make tclk` runs the search at tclk from 100 kHz to 2 MHz at the three
-corners, `make layout` draws the four blocks into `build/gds`, and `make layout-png`
+three corners, `make tclk` runs the search at 100 to 200 kHz at the three corners with
+pad currents just below and above the currents that decide bits 5 and 4, `make sigma`
+records the DAC's DNL and the comparator's threshold over 50 mismatch samples at each
+corner, `make layout` draws the four blocks into `build/gds`, and `make layout-png`
 remakes their pictures. `make flow` takes the trim search through the
 OpenROAD flow into `build/flow`. `make curves` runs the datasheet's curve benches and
 the model bench into `build/curves`, `make datasheet-plots` draws the datasheet's
@@ -205,6 +207,6 @@ the crossed corners and the 50-sample trim run, which take longer than CI allows
 | `model/` | the Python model of errors and noise: noise integrator, mismatch estimates, trim yield over many chips |
 | `flow/` | the OpenROAD flow of the trim search on sky130hd: script, design configuration, SDC |
 | `signoff/` | the configurations of the whole circuit and of each drawn block, the locked limits' copies, `pending` |
-| `corners/` | the crossed-corner configuration and the summaries of the crossed and mismatch runs |
+| `corners/` | the crossed-corner configuration, the summaries of the crossed and mismatch runs, the tclk sweep's pad currents and summary |
 | `tests/` | unit tests of the benches' measurements, the model, the flow script and the datasheet scripts, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet with its plots and table generator, design review, design failures, crossed corners and the tclk sweep, the layout pictures |
+| `doc/` | datasheet with its plots and table generator, design review, design failures, crossed corners, the tclk sweep and the 3-sigma records, the bench-time script, the layout pictures |
