@@ -472,7 +472,80 @@ deviation), mean minus and plus three sigma and the largest magnitude at each co
 and fails unless every corner has exactly 50 finite figures. Both rows are held to
 their limits at mean plus and minus three sigma.
 
-SIGMA_RECORD
+The DAC's record is from ``make sigma`` on the working tree of this revision before
+the comparator's mirror was enlarged, which leaves the DAC unchanged. The comparator's
+record is the same ``signoff sim`` command on the final comparator (four 56/14
+fingers a side on four 9/53.2 strips). Both blocks are simulated from their Magic
+extractions (capacitance only).
+
+.. list-table:: 50 samples at each corner, seed 7
+   :header-rows: 1
+
+   * - Row, limit
+     - Corner
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+     - Largest magnitude
+   * - dac_dnl, 0.5 LSB
+     - tt
+     - 0.138
+     - 0.075
+     -
+     - 0.363
+     - 0.331
+   * -
+     - slow
+     - 0.171
+     - 0.095
+     -
+     - 0.455
+     - 0.418
+   * -
+     - fast
+     - 0.115
+     - 0.061
+     -
+     - 0.298
+     - 0.258
+   * - comparator_threshold, +-0.5%
+     - tt
+     - -0.019
+     - 0.069
+     - -0.228
+     - 0.189
+     - -0.210
+   * -
+     - slow
+     - -0.061
+     - 0.073
+     - -0.280
+     - 0.159
+     - -0.260
+   * -
+     - fast
+     - 0.059
+     - 0.067
+     - -0.144
+     - 0.261
+     - 0.214
+
+The DAC's worst |DNL| per sample is a magnitude, so only mean plus three sigma
+applies. It stays under 0.5 LSB at every corner (0.455 LSB at slow), so the DAC keeps
+its size. Its worst samples sit at the code 32 and code 16 transitions. Note that a
+worst-of-64 figure is not normally distributed. The design review's 30-sample run of
+another seed found one sample in 90 at 0.568 LSB at slow.
+
+The comparator first gave mean minus three sigma of -0.567% at slow (mean -0.089%,
+sigma 0.159%) with two 80/10 fingers a side on four 4.5/26 strips. Its diode and copy
+are now four 56/14 pfet_01v8_lvt fingers a side (twice the gate area at the same
+W/L, so tin keeps its level at slow) on strips of four times the area at the same
+resistance, and the sigma fell to 0.067 to 0.073%. A 150-sample run of the
+final comparator with another seed, made while sizing it and not kept, gave a sigma of
+0.089% at slow, still within the limit at three sigma.
+About two thirds of the mean offset at slow (-0.049 of -0.068% at the nominal
+point) is the tester's 10 MOhm at the pad's 0.098 V.
 
 Tester clock sweep
 ------------------

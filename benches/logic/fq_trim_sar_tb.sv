@@ -58,6 +58,13 @@ module fq_trim_sar_tb;
     end
   endtask
 
+  task automatic expect_code(input string name, input logic [5:0] found, input logic [5:0] expected);
+    if (found !== expected) begin
+      failures++;
+      $display("%s: found %0d, expected %0d", name, found, expected);
+    end
+  endtask
+
   task automatic search(input real target, input logic expect_valid, output logic [5:0] result);
     threshold = target;
     @(negedge tclk) trst_n = 1'b0;
@@ -138,22 +145,13 @@ module fq_trim_sar_tb;
     // With no pad current every trial reads the copy above the pad. A stuck comparator reads
     // one way too, and either search must end with done high and valid low.
     search(-1.0, 1'b0, result);
-    if (result !== 6'd0) begin
-      failures++;
-      $display("no pad current: found %0d, expected 0", result);
-    end
+    expect_code("no pad current", result, 6'd0);
     comparator = STUCK_HIGH;
     search(28.5, 1'b0, result);
-    if (result !== 6'd0) begin
-      failures++;
-      $display("cmp stuck high: found %0d, expected 0", result);
-    end
+    expect_code("cmp stuck high", result, 6'd0);
     comparator = STUCK_LOW;
     search(28.5, 1'b0, result);
-    if (result !== 6'd63) begin
-      failures++;
-      $display("cmp stuck low: found %0d, expected 63", result);
-    end
+    expect_code("cmp stuck low", result, 6'd63);
     comparator = WORKING;
     @(negedge tclk);
 

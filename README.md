@@ -98,12 +98,17 @@ trimmed at 27 C then carries about 14% less current at -30 C and 14% more at 85 
 (the datasheet's drift table). The constant-gm core holds gm, not current, over
 temperature (gm_temperature above).
 
-The search is right at every corner up to 200 kHz, and the datasheet states that
-clock as the maximum. At 500 kHz the slow corner ends one code high, because the
-gate line, which the master charges through the bypass, settles with a time constant
-of 0.6 us at tt and 1.1 us at slow (`make tclk`, doc/corners.rst). The settle deck's
-error when settle falls stayed under 0.1% at all fourteen crossings of `make crossed`
-(0.047% at worst, ss at 85 C and 1.62 V), also in doc/corners.rst.
+The datasheet rates tclk at 100 kHz. `make tclk` runs the search at each corner with
+pad currents 0.15% and 0.5% from the currents that decide bits 5 and 4, and at
+125 kHz a pad current 0.15% above code 16's current at slow already ends one code
+low, because the gate line, which the master charges through the bypass, settles
+with a time constant of 0.6 us at tt and 1.1 to 1.4 us at slow (doc/corners.rst).
+valid goes high with done only when the comparator read both ways during the
+search, so a search with no pad current ends at code 0 with valid low
+(function_no_pad). The settle deck's error when settle falls stayed under 0.1% at
+all fourteen crossings of `make crossed` (0.047% at worst, ss at 85 C and 1.62 V),
+also in doc/corners.rst. That crossed record predates the steered comparator legs and
+the larger comparator mirror.
 
 ## Planted faults
 
@@ -129,8 +134,8 @@ Results.
 | fq_core | 20,262 | 80 mirror units in eight rows, the two branches alternating along a row and swapping from row to row; MN1 (two devices) and MN2 (eight) in one row as D A A B A A A A B A A D; resistors as matched strips with dummies; the start-up apart |
 | fq_dac | 30,657 | 11 x 13 grid of 3/8 units inside a ring of dummies, every leg point-symmetric about the centre, where bit 0's unit sits; cascodes as 8 um fingers below, switches under them |
 | fq_array | 44,963 | ten degenerated cascode units whose fingers are mirrored about the centre of one row of 22 columns, dummies at the ends; R_f one res_xhigh_po serpentine of 10,000 squares; C_f sixteen MOS capacitors in four rows |
-| fq_comparator | 34,906 | diode and copy as two 80/10 fingers a side between dummies (X D C C D X), their source resistors as strips D D C C C C D D; sense kept on a short middle track |
-| total of the analog blocks | 130,788 | the trim logic is placed and routed on its own by the flow (`flow/`) |
+| fq_comparator | 54,223 | diode and copy as four 56/14 fingers a side between dummies (X D C C D D C C D X), their source resistors as 9/53.2 strips D D C C C C D D; sense kept on a short middle track; vbp and vbpc between a vdd track and a vss shield |
+| total of the analog blocks | 150,105 | the trim logic is placed and routed on its own by the flow (`flow/`) |
 
 ![fq_core](doc/layout/fq_core.png)
 ![fq_dac](doc/layout/fq_dac.png)
