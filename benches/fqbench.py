@@ -118,10 +118,10 @@ def window_measures(phase, start_us, stop_us):
 
 
 # SEARCH DECK
-# The tester's clock runs at 100 kHz, the highest rate that the datasheet states. Seven rising
-# edges from 30 us end the search at 90 us. The result is read and test mode is left half a
+# The tester's clock runs at 125 kHz, the highest rate that the datasheet states. Seven rising
+# edges from 30 us end the search at 78 us. The result is read and test mode is left half a
 # period away from an edge, as the tester's rules ask.
-TCLK_US = 10
+TCLK_US = 8
 FIRST_EDGE_US = 30
 SEARCH_DONE_US = FIRST_EDGE_US + 6.5 * TCLK_US
 EXIT_US = SEARCH_DONE_US + TCLK_US

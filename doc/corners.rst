@@ -568,7 +568,180 @@ current and at tclk periods of 10, 8, 6.667 and 5 us (100 to 200 kHz)::
 when a run printed neither, and gives the highest clock at which every code equals
 the one found at 100 kHz. A run that missed a function row is kept as a result.
 
-TCLK_RECORD
+The recorded run was made on 2026-12-21 on the working tree committed as d128588,
+with every analog block extracted (capacitance only) and the logic's kit cells from
+the kit's netlists. It took 35 minutes and 246 CPU-minutes, three corners at a time
+with three runs each. The pad currents are, at each corner, 0.5 and 0.15% below and
+above the code 32 current and 0.15% below and above the code 16 and code 48
+currents, as the summary lists them from lowest to highest.
+
+.. list-table:: Found code by pad current and tclk, 27 C, valid high in every run
+   :header-rows: 1
+
+   * - Corner
+     - Pad (uA)
+     - 100 kHz
+     - 125 kHz
+     - 150 kHz
+     - 200 kHz
+   * - tt
+     - 16.9122
+     - 15
+     - 15
+     - 15
+     - 15
+   * - tt
+     - 16.9630
+     - 16
+     - 16
+     - 16
+     - 16
+   * - tt
+     - 20.8174
+     - 31
+     - 31
+     - 31
+     - 31
+   * - tt
+     - 20.8907
+     - 31
+     - 31
+     - 31
+     - 31
+   * - tt
+     - 20.9534
+     - 32
+     - 32
+     - 32
+     - 32
+   * - tt
+     - 21.0267
+     - 32
+     - 32
+     - 32
+     - 32
+   * - tt
+     - 24.8684
+     - 47
+     - 47
+     - 47
+     - 47
+   * - tt
+     - 24.9431
+     - 48
+     - 48
+     - 48
+     - 48
+   * - slow
+     - 14.6497
+     - 15
+     - 15
+     - 15
+     - 15
+   * - slow
+     - 14.6937
+     - 16
+     - 16
+     - 16
+     - 15 (differs)
+   * - slow
+     - 18.0315
+     - 31
+     - 31
+     - 31
+     - 31
+   * - slow
+     - 18.0949
+     - 31
+     - 31
+     - 31
+     - 32 (differs)
+   * - slow
+     - 18.1493
+     - 32
+     - 32
+     - 32
+     - 32
+   * - slow
+     - 18.2127
+     - 32
+     - 32
+     - 32
+     - 32
+   * - slow
+     - 21.5366
+     - 47
+     - 47
+     - 48 (differs)
+     - 48 (differs)
+   * - slow
+     - 21.6013
+     - 48
+     - 48
+     - 48
+     - 48
+   * - fast
+     - 20.3724
+     - 15
+     - 15
+     - 15
+     - 15
+   * - fast
+     - 20.4336
+     - 16
+     - 16
+     - 16
+     - 16
+   * - fast
+     - 25.0781
+     - 31
+     - 31
+     - 31
+     - 31
+   * - fast
+     - 25.1663
+     - 31
+     - 31
+     - 31
+     - 31
+   * - fast
+     - 25.2419
+     - 32
+     - 32
+     - 32
+     - 32
+   * - fast
+     - 25.3302
+     - 32
+     - 32
+     - 32
+     - 32
+   * - fast
+     - 29.9633
+     - 47
+     - 47
+     - 47
+     - 47
+   * - fast
+     - 30.0533
+     - 48
+     - 48
+     - 48
+     - 48
+
+Every run ended with valid high. At 100 kHz every code is the one of a static search
+(the largest code whose current lies below the pad). At 125 kHz every code equals the
+one at 100 kHz, at every corner. At 150 kHz the slow corner ends one code high 0.15%
+below the code 48 current, and at 200 kHz also 0.15% below the code 32 current and one
+code low 0.15% above the code 16 current. tt and fast hold to 200 kHz. The datasheet
+therefore rates tclk at 125 kHz, and the function rows and the trim and noise
+searches run at that clock.
+
+The same sweep with the comparator's first mirror (two 80/10 fingers a side, made
+earlier on this revision's working tree, not kept) differed from 100 kHz already at
+125 kHz at slow (one code low 0.15% above the code 16 current) and at 150 kHz at tt.
+The rating therefore depends on the comparator's mirror as well as on the gate line,
+and the sweep must be run again whenever either changes.
 
 Earlier sweep at one pad current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -590,4 +763,4 @@ line, the mirror gate, sense and cmp saved:
 In both cases sense was still clamped low at the sampling edge and cmp was right for
 the test current that had arrived, so the late node is the gate line, not the
 comparator. That sweep rated tclk at 200 kHz, and the sweep above, with pad currents
-beside the boundaries, lowered the rating to 100 kHz.
+beside the boundaries, lowered the rating to 125 kHz.

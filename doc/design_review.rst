@@ -355,9 +355,10 @@ otherwise, and each names the run that made it.
        master charges through the closed bypass with a time constant of 0.6 us at tt
        and 1.1 us at slow, so 1 MHz is not reached. The datasheet states 200 kHz.
      - ``make tclk`` (doc/corners.rst, Tester clock sweep): the code is right at
-       every corner up to 200 kHz and wrong at slow from 500 kHz. The function rows run
-       at 200 kHz. The pad-current sweep of R28 later lowered the rating to 100 kHz. The comparator's own configuration holds its threshold error within
-       0.5% at every corner with ten fixed-seed samples and reports its decision times.
+       every corner up to 200 kHz and wrong at slow from 500 kHz. The function rows ran
+       at 200 kHz until the pad-current sweep of R28 lowered the rating to 125 kHz.
+       The comparator's own configuration holds its threshold error within 0.5% at
+       every corner with ten fixed-seed samples and reports its decision times.
    * - R24
      - low
      - The settle deck's exit cases ran without the logic and with code_in already at
@@ -441,10 +442,10 @@ with the per-channel trim array. The other three are repaired here.
        trial near its boundary, and the 200 kHz rating had been checked with one pad
        current a corner.
      - tclk is rated from a sweep of the pad current across the bit-5 and bit-4
-       boundaries at every corner. The sweep found codes one step off at 125 kHz at
-       slow (bit 4) and at 150 kHz at tt, so the datasheet rates tclk at 100 kHz, and
-       the function, trim and noise searches run at 100 kHz. The trim budget gains a
-       settling term.
+       boundaries at every corner. With the final comparator every code at 125 kHz
+       equals the one at 100 kHz, and at 150 kHz slow ends one code high beside the
+       code 48 boundary, so the datasheet rates tclk at 125 kHz, and the function,
+       trim and noise searches run at 125 kHz. The trim budget gains a settling term.
      - ``make tclk``, recorded in doc/corners.rst (Tester clock sweep): eight pad
        currents a corner, 0.15 and 0.5% from the code 32 current and 0.15% from the
        code 16 and code 48 currents, at 100, 125, 150 and 200 kHz.

@@ -308,7 +308,8 @@ Test-mode exit, valid flag and clock rating
   RTL that counts that edge fails it.
 - **200 kHz rated from one pad current a corner.** The first tclk sweep ran each
   corner at the one pad current of the function deck, whose trials all stood far from
-  their boundaries. Pad currents 0.15% from the code 16, 32 and 48 currents give a
-  different code than at 100 kHz from 125 kHz at slow and from 150 kHz at tt, because
-  the gate line has not settled to within 0.15% when the trial is read. The rating is
-  now 100 kHz, taken from that sweep.
+  their boundaries. With pad currents 0.15% from the code 16, 32 and 48 currents, and
+  the comparator's first mirror, the code differed from the one at 100 kHz from
+  125 kHz at slow and from 150 kHz at tt, because the gate line had not settled to
+  within 0.15% when the trial was read. With the final, larger mirror the sweep holds
+  at 125 kHz at every corner and fails at 150 kHz at slow, so the rating is 125 kHz.

@@ -98,11 +98,12 @@ trimmed at 27 C then carries about 14% less current at -30 C and 14% more at 85 
 (the datasheet's drift table). The constant-gm core holds gm, not current, over
 temperature (gm_temperature above).
 
-The datasheet rates tclk at 100 kHz. `make tclk` runs the search at each corner with
-pad currents 0.15% and 0.5% from the currents that decide bits 5 and 4, and at
-125 kHz a pad current 0.15% above code 16's current at slow already ends one code
-low, because the gate line, which the master charges through the bypass, settles
-with a time constant of 0.6 us at tt and 1.1 to 1.4 us at slow (doc/corners.rst).
+The datasheet rates tclk at 125 kHz. `make tclk` runs the search at each corner with
+pad currents 0.15% and 0.5% from the currents that decide bits 5 and 4. Every code
+at 125 kHz equals the one at 100 kHz, and at 150 kHz a pad current 0.15% below code
+48's current at slow ends one code high, because the gate line, which the master
+charges through the bypass, settles with a time constant of 0.6 us at tt and 1.1 to
+1.4 us at slow (doc/corners.rst).
 valid goes high with done only when the comparator read both ways during the
 search, so a search with no pad current ends at code 0 with valid low
 (function_no_pad). The settle deck's error when settle falls stayed under 0.1% at
@@ -150,7 +151,7 @@ The tester trims each chip once, at 27 C and 1.8 V:
 |---|---|
 | Enable and wait for settling | en high, settle high for 10 us after enable or the end of power-up |
 | Enter test mode | trst_n pulsed low, tmode and settle high, 20 uA drawn out of pad |
-| Search | seven rising tclk edges at 100 kHz, the highest clock rated; the first only loads bit 5 |
+| Search | seven rising tclk edges at 100 kHz, or at up to 125 kHz; the first only loads bit 5 |
 | Read the result | code_out[5:0] when done is high; valid low rejects the chip |
 | Load the register | code_out written to the configuration register that drives code_in, while tmode is still high |
 | Leave test mode | the pad current stopped, then tmode and settle low together (settle up to 2 us late), at least 5 us after done rises |
