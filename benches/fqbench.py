@@ -118,11 +118,12 @@ def window_measures(phase, start_us, stop_us):
 
 
 # SEARCH DECK
-# The tester's clock runs at 125 kHz, the highest rate that the datasheet states. Seven rising
-# edges from 30 us end the search at 78 us. The result is read and test mode is left half a
-# period away from an edge, as the tester's rules ask.
+# The tester's clock runs at 125 kHz, the highest rate that the datasheet states. Test mode is
+# entered at 18 us, and seven rising edges from 23 us end the search at 71 us. The result is
+# read and test mode is left half a period away from an edge, as the tester's rules ask.
 TCLK_US = 8
-FIRST_EDGE_US = 30
+TMODE_US = 18
+FIRST_EDGE_US = TMODE_US + 5
 SEARCH_DONE_US = FIRST_EDGE_US + 6.5 * TCLK_US
 EXIT_US = SEARCH_DONE_US + TCLK_US
 MID_CODE = 32
@@ -138,9 +139,9 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
     temperature instead of the corner's.
     """
     supply_points = [(0, 0), (1, search_vdd)]
-    windows = [("untrimmed", 20, 25), ("trimmed", EXIT_US + 12, EXIT_US + 15)]
-    settle_points = [(0, 1), (12, 1), (12.002, 0), (25, 0), (25.002, 1), (EXIT_US, 1),
-                     (EXIT_US + 0.002, 0)]
+    windows = [("untrimmed", TMODE_US - 3, TMODE_US), ("trimmed", EXIT_US + 12, EXIT_US + 15)]
+    settle_points = [(0, 1), (12, 1), (12.002, 0), (TMODE_US, 0), (TMODE_US + 0.002, 1),
+                     (EXIT_US, 1), (EXIT_US + 0.002, 0)]
     time = EXIT_US + 15
     for index, supply in enumerate(supplies):
         supply_points += [(time, supply_points[-1][1]), (time + 1, supply)]
@@ -168,8 +169,9 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
         "* The pins swing to the search supply and keep that level through the later supply steps.",
         f"Ven en_src 0 pwl(0 0 2u 0 2.002u {high})",
         f"Vsettle settle_src 0 {settle_pwl}",
-        f"Vtmode tmode_src 0 pwl(0 0 25u 0 25.002u {high} {EXIT_US}u {high} {EXIT_US + 0.002}u 0)",
-        f"Vtrst trst_src 0 pwl(0 0 28u 0 28.002u {high})",
+        f"Vtmode tmode_src 0 pwl(0 0 {TMODE_US}u 0 {TMODE_US + 0.002}u {high} {EXIT_US}u {high} "
+        f"{EXIT_US + 0.002}u 0)",
+        f"Vtrst trst_src 0 pwl(0 0 {TMODE_US + 3}u 0 {TMODE_US + 3.002}u {high})",
         f"Vtclk tclk_src 0 pulse(0 {high} {FIRST_EDGE_US}u 2n 2n {TCLK_US / 2}u {TCLK_US}u)",
         f"Vload_code load_src 0 pwl(0 0 {EXIT_US - 1}u 0 {EXIT_US - 0.998}u {high})",
         "Ren en_src en 1k",
@@ -181,7 +183,8 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
         "",
         "* TESTER ON THE PAD",
         "* The tester lets go of the pad before tmode falls.",
-        f"Ipad pad 0 pwl(0 0 26u 0 27u 20u {EXIT_US - 3}u 20u {EXIT_US - 2}u 0)",
+        f"Ipad pad 0 pwl(0 0 {TMODE_US + 1}u 0 {TMODE_US + 2}u 20u {EXIT_US - 3}u 20u "
+        f"{EXIT_US - 2}u 0)",
         "Cpad pad 0 50p",
         "Rpad pad 0 10Meg",
         "",

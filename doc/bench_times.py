@@ -5,20 +5,27 @@ import argparse
 import sys
 from pathlib import Path
 
-# A run folder holds the command that signoff started (run.log.cmd, written just before the
-# simulator starts) and the simulator's log (run.log, written to its last line). Every
-# simulator runs on one thread, so a run's time is its CPU time as long as no core ran two.
+# A run folder holds the command line that signoff started (run.log.cmd for a deck,
+# command.log.cmd for a command bench, written just before it starts) and its log (run.log or
+# command.log, written to its last line). Every simulator runs on one thread, so a run's time
+# is its CPU time as long as no core ran two.
 
 
 class TimesError(Exception):
     pass
 
 
+LOGS = ("run.log", "command.log")
+
+
 def run_seconds(folder):
-    command = folder / "run.log.cmd"
-    log = folder / "run.log"
+    for name in LOGS:
+        command = folder / f"{name}.cmd"
+        log = folder / name
+        if command.is_file():
+            break
     if not command.is_file() or not log.is_file():
-        raise TimesError(f"{folder}: no run.log.cmd or run.log")
+        raise TimesError(f"{folder}: no log beside its command line")
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
         raise TimesError(f"{folder}: run.log older than its command")
@@ -32,7 +39,7 @@ def bench_times(run):
         raise TimesError(f"{run}: no spec folder")
     times = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        folders = sorted(path.parent for path in bench.glob("*/run.log.cmd"))
+        folders = sorted({path.parent for name in LOGS for path in bench.glob(f"*/{name}.cmd")})
         if not folders:
             raise TimesError(f"{bench}: no run")
         times[bench.name] = (len(folders), sum(run_seconds(folder) for folder in folders))

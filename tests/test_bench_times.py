@@ -8,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import bench_times  # noqa: E402
 
 
-def make_run(folder, start, end):
+def make_run(folder, start, end, log="run.log"):
     folder.mkdir(parents=True)
-    for name, stamp in (("run.log.cmd", start), ("run.log", end)):
+    for name, stamp in ((f"{log}.cmd", start), (log, end)):
         path = folder / name
         path.write_text("")
         os.utime(path, (stamp, stamp))
@@ -22,6 +22,12 @@ def test_runs_add_up_by_bench(tmp_path):
     make_run(tmp_path / "spec" / "settle" / "slow", 1000, 1060)
     make_run(tmp_path / "spec" / "idd" / "tt", 2000, 2030)
     assert bench_times.bench_times(tmp_path) == {"idd": (1, 30), "settle": (2, 480)}
+
+
+def test_command_bench_logs(tmp_path):
+    make_run(tmp_path / "spec" / "trim" / "tt_sample_1", 1000, 1090, log="command.log")
+    make_run(tmp_path / "spec" / "trim" / "tt_sample_2", 1000, 1030, log="command.log")
+    assert bench_times.bench_times(tmp_path) == {"trim": (2, 120)}
 
 
 def test_table_gives_minutes(tmp_path):

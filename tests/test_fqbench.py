@@ -121,8 +121,8 @@ def test_search_deck_windows_follow_the_supply_steps():
     assert names == ["untrimmed", "trimmed", "supply0", "supply1"]
     starts = [start for _, start, _ in windows]
     assert starts == sorted(starts)
-    assert "106.0u 1.62" in deck and "122.0u 1.98" in deck
-    assert "tran 50n 137.0u" in deck
+    assert "99.0u 1.62" in deck and "115.0u 1.98" in deck
+    assert "tran 50n 130.0u" in deck
 
 
 def test_search_deck_drops_settle_with_tmode():
@@ -131,10 +131,10 @@ def test_search_deck_drops_settle_with_tmode():
     settle = next(line for line in deck.splitlines() if line.startswith("Vsettle"))
     tmode = next(line for line in deck.splitlines() if line.startswith("Vtmode"))
     load = next(line for line in deck.splitlines() if line.startswith("Vload_code"))
-    assert "90.0u 1.8 90.002u 0" in settle
-    assert "90.0u 1.8 90.002u 0" in tmode
-    assert "100.0u" not in settle
-    assert "89.002u 1.8" in load
+    assert "83.0u 1.8 83.002u 0" in settle
+    assert "83.0u 1.8 83.002u 0" in tmode
+    assert "93.0u" not in settle
+    assert "82.002u 1.8" in load
 
 
 def test_search_deck_temperature():
