@@ -211,7 +211,7 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
     if temp is not None:
         lines.append(f"option temp={temp}")
     lines += [
-        f"tran 50n {stop}u 0 100n",
+        f"tran 50n {stop}u 0 250n",
         f"meas tran done_level find v(done) at={SEARCH_DONE_US + 2}u",
         'echo "done_level = $&done_level"',
         f"meas tran valid_level find v(valid) at={SEARCH_DONE_US + 2}u",

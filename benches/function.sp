@@ -9,13 +9,13 @@ Vload vload 0 {vdd}
 * SCHEDULE
 * The first of seven rising tclk edges comes at 10 us and done rises on the seventh. The
 * configuration register is loaded 5 us after done, test mode is left 10 us after done, and
-* the outputs are read 50 us later. The tester lets go of the pad 3 us after the exit.
+* the outputs are read 20 us later. The tester lets go of the pad 3 us after the exit.
 .param tclk_period = 8u    $ 125 kHz, the highest tclk that the datasheet states
 .param t_done = {10u + 6*tclk_period}
 .param t_load = {t_done + 5u}
 .param t_exit = {t_done + 10u}
 .param t_release = {t_exit + 3u}
-.param t_read = {t_exit + 50u}
+.param t_read = {t_exit + 20u}
 .csparam t_done = {t_done}
 .csparam t_exit = {t_exit}
 .csparam t_read = {t_read}
