@@ -118,9 +118,9 @@ def read_values(path):
             raise InputError(f"{path}, line {number}: value {text!r}")
         if where.split(" ")[0] not in CORNERS:
             raise InputError(f"{path}, line {number}: corner of {where!r}")
-        if (row, where) in values:
-            raise InputError(f"{path}, line {number}: {row} at {where} twice")
-        values[(row, where)] = {"value": value, "unit": unit, "netlist": netlist}
+        # A bench may print a row's figure more than once in one run, and each is judged.
+        values.setdefault((row, where), []).append({"value": value, "unit": unit,
+                                                    "netlist": netlist})
     if not values:
         raise InputError(f"{path}: no figures")
     return values
@@ -199,8 +199,10 @@ def row_lines(row, config, values, path):
             cells.append("not run")
             continue
         records = []
-        for (name, where), record in values.items():
-            if name == row["name"] and where.split(" ")[0] == corner:
+        for (name, where), found in values.items():
+            if name != row["name"] or where.split(" ")[0] != corner:
+                continue
+            for record in found:
                 if record["unit"] != unit:
                     raise InputError(f"{path}: {name} at {where} in {record['unit']!r}, "
                                      f"the configuration says {unit!r}")

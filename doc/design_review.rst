@@ -424,8 +424,9 @@ with the per-channel trim array. The other three are repaired here.
        1.8 uA.
      - Row ``settle_exit_lag`` (settle deck): settle falls 0.2, 0.5, 1 and 2 us after
        tmode, and every output must be within 0.1% of its normal-mode operating point
-       50 us after the exit, at tt, slow and fast. ``signoff sim`` on the working
-       tree: 0.021% at tt and 0.025% at slow, against 0.67% before the fix.
+       50 us after the exit, at tt, slow and fast. The CI run of 852a9e8 gave
+       0.021, 0.025 and 0.0052%, against 0.67% at tt before the fix (``signoff sim``
+       of the settle deck).
    * - R27
      - high
      - tt, trimmed, out3 shorted to vss for 100 us with settle low: every other
@@ -462,7 +463,8 @@ with the per-channel trim array. The other three are repaired here.
        no pad current, cmp stuck high and cmp stuck low end with done high and valid
        low. Row ``function_valid`` at every corner (valid high after each function
        run) and row ``function_no_pad`` at tt (the function deck with no pad current
-       ends at code 0 with valid low). The flow times valid like done.
+       ends at code 0 with valid low), both met in the CI run of 852a9e8. The flow
+       times valid like done, with 0.69 and 0.27 ns of slack at slow and fast.
 
 The lesser points were taken up as follows. The crossed record of every bench but
 settle still predates the drawn core and comparator, and is to be run again with the

@@ -313,3 +313,15 @@ Test-mode exit, valid flag and clock rating
   125 kHz at slow and from 150 kHz at tt, because the gate line had not settled to
   within 0.15% when the trial was read. With the final, larger mirror the sweep holds
   at 125 kHz at every corner and fails at 150 kHz at slow, so the rating is 125 kHz.
+- **CI over its CPU aim.** With the searches at 125 kHz instead of 200 kHz and the
+  four exit-lag cases, two CI runs took 151.8 and 160.7 CPU-minutes against an aim of
+  150. The search deck now enters test mode 7 us earlier and limits its step to 250 ns
+  instead of 100 ns (the trim figures at slow were unchanged to 0.001%), the exit-lag
+  cases run at a 100 ns step (within 0.0003% of the 50 ns figures at tt), and the
+  function deck reads its outputs 20 us after the exit instead of 50. The next run
+  took 117.5 CPU-minutes. The same trim run measured 1 min 58 s and 2 min 38 s of CPU
+  at two times on this machine, so part of the difference is the host's load.
+- **Electrical table refused a repeated figure.** The settle deck prints
+  settle.exit_lag_pct once for each lag, and signoff judges each, but the table
+  generator treated a second figure of a row at one corner as a garbled table. It
+  now keeps every figure and shows the worst.

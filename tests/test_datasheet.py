@@ -74,9 +74,9 @@ def test_missing_include_fails(tmp_path):
 def test_values_read():
     values = characteristics.read_values(VALUES)
     assert len(values) == 16
-    assert values[("trim", "slow temp=27 sample 1")] == {
-        "value": 1.25, "unit": "%", "netlist": "schematic"}
-    assert values[("flow_slack_slow", "tt vdd=1.98")]["value"] == 0.75
+    assert values[("trim", "slow temp=27 sample 1")] == [{
+        "value": 1.25, "unit": "%", "netlist": "schematic"}]
+    assert values[("flow_slack_slow", "tt vdd=1.98")][0]["value"] == 0.75
 
 
 GARBLED_VALUES = {
@@ -91,7 +91,6 @@ GARBLED_VALUES = {
     "no corner": lambda text: text.replace("compliance,slow,", "compliance,,"),
     "short line": lambda text: text.replace(",0.059,%,layout", ",0.059,%"),
     "long line": lambda text: text.replace(",0.059,%,layout", ",0.059,%,layout,slow"),
-    "figure twice": lambda text: text + "compliance,slow,0.061,%,layout\n",
 }
 
 
@@ -145,6 +144,16 @@ def test_table_known_answer():
         ["Worst slack, slow corner, 5% derate", "``flow_slack_slow``", "min 0", "ns",
          "0.750 (1.98 V)", "0.400 (1.62 V)", "not run", "flow", "OpenROAD flow"],
     ]
+
+
+# A bench may print one row's figure several times in a run, and the worst is taken.
+@pytest.mark.parametrize("second, shown", [("0.061", "0.0610"), ("0.052", "0.0590")],
+                         ids=["worse second", "better second"])
+def test_figure_printed_twice_gives_the_worst(tmp_path, second, shown):
+    path = write(tmp_path, "values.csv", VALUES.read_text() + f"compliance,slow,{second},%,layout\n")
+    rows = table_rows(electrical(path))
+    compliance = next(row for row in rows if row[1] == "``compliance``")
+    assert compliance[5] == shown
 
 
 INCONSISTENT_VALUES = {

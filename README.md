@@ -30,7 +30,7 @@ blocks keep estimated loads, because the blocks are not yet placed together. sig
 labels these rows "met on the schematic", because the kit cells have no extraction
 of their own. Each drawn block also has its own configuration of kind analog, which
 simulates its extraction alone. The figures below come from one `bash .ci/run` on a
-clean clone of commit e019ffe with a copy of the shared folder beside it, empty HOME
+clean clone of commit 852a9e8 with a copy of the shared folder beside it, empty HOME
 and CI=true (tables `build/signoff/NAME/spec/table.md`). The corners are tt (1.8 V,
 27 C), slow (ss, resistors and capacitors high, 1.62 V, -30 C) and fast (ff,
 resistors and capacitors low, 1.98 V, 85 C). The trim and function rows run at 27 C
@@ -38,9 +38,11 @@ at each corner, as the production trim does.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_typical: worst output error after the search at 200 kHz, whole circuit | 3 % | 0.24 | | |
+| function_typical: worst output error after the search at 125 kHz, whole circuit | 3 % | 0.24 | | |
 | function: the same at each process and supply, 27 C | 3 % | 0.24 | 0.24 | 0.25 |
-| trim: worst output error at 1.62, 1.8 and 1.98 V after the search at 1.8 V, 10 mismatch samples | 3 % | 1.02 | 0.99 | 1.10 |
+| function_valid (own row): valid high after the search, 27 C | 1 | 1 | 1 | 1 |
+| function_no_pad (own row): valid after a search with no pad current | 0 | 0 (code 0) | | |
+| trim: worst output error at 1.62, 1.8 and 1.98 V after the search at 1.8 V, 10 mismatch samples | 3 % | 0.82 | 0.85 | 0.85 |
 | untrimmed spread at mid code, 10 mismatch samples (reported) | | 7.7 | 10.3 | 29.6 |
 | noise: worst sink, 1 kHz to 10 MHz, with R_f's own noise | 10 nA rms | 5.05 | 4.36 | 5.83 |
 | compliance: output change from 0.5 to 1.3 V | 1 % | | 0.059 | |
@@ -50,16 +52,17 @@ at each corner, as the production trim does.
 | settle_ramp_100us | 20 us | 0 | 0 | 0 |
 | settle_tmode_exit (own row): tmode and settle falling together | 20 us | 0 | 0 | 0 |
 | settle_tmode_reentry (own row): test mode entered again without trst_n, then left | 20 us | 0 | 0 | 0 |
-| settle_release_enable (own row): output error when settle falls 10 us after enable | 0.1 % | 0.0006 | 0.036 | 0.0093 |
-| settle_release_ramp_1us and settle_release_ramp_100us (own rows): the same after the supply ramps | 0.1 % | 0.0013 | 0.023 | 0.0093 |
-| supply_current: normal mode, outputs and comparator excluded | 160 uA | 74.0 | | |
+| settle_exit_lag (own row): output error 50 us after the exit, settle falling 0.2 to 2 us after tmode | 0.1 % | 0.021 | 0.025 | 0.0052 |
+| settle_release_enable (own row): output error when settle falls 10 us after enable | 0.1 % | 0.0012 | 0.036 | 0.0067 |
+| settle_release_ramp_1us and settle_release_ramp_100us (own rows): the same after the supply ramps | 0.1 % | 0.0016 | 0.024 | 0.0079 |
+| supply_current: normal mode, outputs excluded, comparator's bias legs steered to vss | 160 uA | 75.7 | | |
 | startup: core after 1 us and 100 us ramps | 20 us | 1.9 | 4.0 | 3.5 |
 | core_loop: peak loop gain | 1 | 0.52 | 0.51 | 0.53 |
 | model_noise: the model's integrated sink noise against .noise of the whole circuit | 15 % | 1.49 | | |
 | yield: chips of 10,000 within 3% after trim, predicted by the model (reported) | | 100 | | |
 | logic_bench and logic_reset: failures and unknown outputs (Icarus) | 0 | 0 and 0 | | |
 | flow_violations: left after routing in the stock OpenROAD flow, sky130hd | 0 | 0 | | |
-| flow_slack_slow and flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | | 0.53 | 0.24 |
+| flow_slack_slow and flow_slack_fast: worst setup or hold slack with a 5% derate | 0 ns | | 0.69 | 0.27 |
 | gm_temperature, stretch: replica gm from -30 to 85 C | 15 % | 7.4 | 8.3 | 6.1 |
 | ripple_40mhz, stretch | 1 % | 0.24 | 0.36 | 0.17 |
 
@@ -70,20 +73,52 @@ The drawn blocks' own configurations, each on its extraction alone:
 | array_noise: the array alone, fed 20 uA through a cascoded PMOS source | `fq_array.toml` | 10 nA rms | 5.03 | 4.44 | 5.57 |
 | core_startup: the core alone into a DAC-like load, after 1 us and 100 us ramps | `fq_core.toml` | 20 us | 2.3 | 4.0 | 3.4 |
 | dac_dnl (own row): worst DNL over 64 codes from each leg's current, 10 mismatch samples | `fq_dac.toml` | 0.5 LSB | 0.32 | 0.40 | 0.28 |
-| comparator_threshold (own row): trip point against the current in tin, 10 mismatch samples | `fq_comparator.toml` | 0.5 % | 0.29 | 0.27 | 0.34 |
-| comparator decision for a half-step (0.35%), up and down (reported) | `fq_comparator.toml` | | 659 and 959 ns | 692 and 848 ns | 708 and 719 ns |
+| comparator_threshold (own row): trip point against the current in tin, 10 mismatch samples | `fq_comparator.toml` | 0.5 % | 0.11 | 0.15 | 0.14 |
+| comparator decision for a half-step (0.35%), up and down (reported) | `fq_comparator.toml` | | 856 and 1278 ns | 792 and 1200 ns | 998 and 939 ns |
 
 The noise row adds R_f's thermal noise explicitly, because the kit's res_xhigh_po
 makes none in ngspice. The settle_ramp_100us, settle_tmode_exit and
 settle_tmode_reentry rows read 0 because every output is already within 1% when the
 ramp ends or test mode is left. The settle_release rows average each output's current
-over the last 0.5 us before settle falls. Every configuration ends in SIGNOFF PASS:
+over the last 0.5 us before settle falls, and settle_exit_lag over 0.5 us from 50 us
+after tmode falls, judging all four lags. Every configuration ends in SIGNOFF PASS:
 each drawn block passes DRC (KLayout and Magic), LVS, extraction and its rows, and
-`signoff/fraquil.toml` passes its 23 spec items and its three planted faults.
-`signoff/pending` is empty. The whole run took 23 min 48 s and 130 CPU-minutes on 8
-cores, while the crossed and curve runs below shared the machine. The CI run of
-commit 6dc03c1, which differs only in reading the settle_release rows at one time
-point, gave the same figures for every other row in 22 min 44 s and 112 CPU-minutes.
+`signoff/fraquil.toml` passes its 26 spec items and its three planted faults.
+`signoff/pending` is empty. The whole run took 20 min 44 s and 117.5 CPU-minutes
+(user 115.9 and system 1.7) on 8 cores, with nothing else running. 229 unit tests
+passed.
+
+Each bench's run time, summed over its runs from the file times of its run folders
+(`doc/bench_times.py`), in the same run. Every simulator runs on one thread, so these
+are close to CPU time. The faults' reruns, DRC, LVS, extraction and the unit tests
+make up the rest.
+
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| fq_array | array_noise | 3 | 0.1 |
+| fq_dac | dac | 30 | 0.8 |
+| fq_core | core_start | 3 | 0.3 |
+| fq_comparator | comparator | 33 | 2.4 |
+| fraquil | compliance | 1 | 7.2 |
+| fraquil | flow | 1 | 2.7 |
+| fraquil | function | 5 | 10.5 |
+| fraquil | gm | 3 | 1.6 |
+| fraquil | idd | 1 | 0.5 |
+| fraquil | logic | 1 | 0.0 |
+| fraquil | loop | 3 | 0.3 |
+| fraquil | model | 1 | 4.5 |
+| fraquil | noise | 3 | 4.4 |
+| fraquil | ripple | 3 | 1.5 |
+| fraquil | settle | 3 | 15.4 |
+| fraquil | startup | 3 | 7.2 |
+| fraquil | trim | 30 | 45.5 |
+| all | | | 105.1 |
+
+Two earlier CI runs of this revision, before the search deck's step limit was raised
+to 250 ns and the function deck read its outputs 20 us after the exit instead of 50,
+took 151.8 and 160.7 CPU-minutes. The same trim run measured 1 min 58 s and 2 min
+38 s of CPU at two times on this machine, so these totals move by about a fifth
+with the host's load.
 
 The model bench (`benches/model.py`, tt only) builds each sink's noise from its
 equations, with each device's density from that device alone at its operating point
@@ -119,7 +154,7 @@ and rebuilds; the row named must then fail.
 | Fault | Block | Row that catches it |
 |---|---|---|
 | `startup_pullup_on_en`: start-up pull-up gated by en instead of its complement, in the drawn core and its schematic | core (circuit and layout) | startup, and core_startup in `signoff/fq_core.toml` |
-| `settle_pin_on_en`: the array's settle pin wired to en at the top level, so the filter is never in circuit | top level (circuit) | model_noise: the model's 4.98 nA against 7.29 nA from .noise of the whole circuit, 31.8% apart (the CI run above) |
+| `settle_pin_on_en`: the array's settle pin wired to en at the top level, so the filter is never in circuit | top level (circuit) | model_noise: the model and .noise of the whole circuit 31.7% apart (the CI run above) |
 | `bypass_drain_on_vss`: the bypass switch's drain via dropped on the vss shield | array (layout) | array_noise, through its filter check |
 | `round_polarity`: the rounding leg follows tmode instead of its complement | search (logic) | logic_bench |
 
