@@ -200,6 +200,8 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
         "Xtop vdd 0 en settle tmode tclk trst_n code_in0 code_in1 code_in2 code_in3 code_in4 code_in5",
         "+ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done valid pad",
         "+ out0 out1 out2 out3 out4 out5 out6 out7 fraquil",
+        "Xdone_load done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1",
+        "Xvalid_load valid 0 0 vdd vdd valid_b sky130_fd_sc_hd__inv_1",
         f".include {expand('$ROOT/benches/channel_loads.spice')}",
         "",
         ".control",

@@ -58,6 +58,11 @@ Xreg3 load code_out3 por_n 0 0 vdd vdd code_in3 sky130_fd_sc_hd__dfrtp_1
 Xreg4 load code_out4 por_n 0 0 vdd vdd code_in4 sky130_fd_sc_hd__dfrtp_1
 Xreg5 load code_out5 por_n 0 0 vdd vdd code_in5 sky130_fd_sc_hd__dfstp_1
 
+* CONTROLLER INPUTS
+* done and valid each drive one kit input of the chip's controller.
+Xdone_load done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1
+Xvalid_load valid 0 0 vdd vdd valid_b sky130_fd_sc_hd__inv_1
+
 * DUT
 Xtop vdd 0 en settle tmode tclk trst_n code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
 + code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done valid pad
