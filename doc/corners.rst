@@ -472,8 +472,8 @@ deviation), mean minus and plus three sigma and the largest magnitude at each co
 and fails unless every corner has exactly 50 finite figures. Both rows are held to
 their limits at mean plus and minus three sigma.
 
-The DAC's record is from ``make sigma`` on the working tree of this revision before
-the comparator's mirror was enlarged, which leaves the DAC unchanged. The comparator's
+The DAC's record is from ``make sigma`` on a working tree between commits 399ff97 and
+d128588, before the comparator's mirror was enlarged. The DAC is the same in both. The comparator's
 record is the same ``signoff sim`` command on the final comparator (four 56/14
 fingers a side on four 9/53.2 strips). Both blocks are simulated from their Magic
 extractions (capacitance only).
@@ -738,8 +738,9 @@ therefore rates tclk at 125 kHz, and the function rows and the trim and noise
 searches run at that clock.
 
 The same sweep with the comparator's first mirror (two 80/10 fingers a side, made
-earlier on this revision's working tree, not kept) differed from 100 kHz already at
-125 kHz at slow (one code low 0.15% above the code 16 current) and at 150 kHz at tt.
+earlier on a working tree between 399ff97 and d128588, not kept) differed from
+100 kHz already at 125 kHz at slow (one code low 0.15% above the code 16 current) and
+at 150 kHz at tt.
 The rating therefore depends on the comparator's mirror as well as on the gate line,
 and the sweep must be run again whenever either changes.
 

@@ -325,3 +325,17 @@ Test-mode exit, valid flag and clock rating
   settle.exit_lag_pct once for each lag, and signoff judges each, but the table
   generator treated a second figure of a row at one corner as a garbled table. It
   now keeps every figure and shows the worst.
+- **Comparator threshold outside 0.5% at three sigma.** Fifty samples at slow gave a
+  mean of -0.089% and a sigma of 0.159%, so mean minus three sigma reached -0.567%,
+  while the ten CI samples stayed within 0.37%. The diode and copy pair (two 80/10
+  fingers a side) and its source strips set the sigma. They are now four 56/14
+  fingers a side (the same W/L, so tin keeps its level) on strips of four times the
+  area, and the sigma is 0.067 to 0.073%.
+- **Latch-up rule on the wider mirror row.** Magic's LU.3 flagged the first dummy of
+  the resized mirror: a 14.6 um finger stood more than 15 um from the tap column on
+  its far side, whose column after the cascode was only 16 um tall. Each tap column
+  now reaches as high as the device after it.
+- **Extracted comparator oscillated at fast after the resize.** The down decision read
+  280 ns while sense swung 0.5 to 1.3 V every 0.75 us. The wider row had lengthened
+  stage1's bottom-channel track beside clampg and raised their coupling from 2.4 to
+  3.9 fF. vdd now runs between them, and the coupling is 0.37 fF.

@@ -114,9 +114,14 @@ make up the rest.
 | fraquil | trim | 30 | 45.5 |
 | all | | | 105.1 |
 
-Two earlier CI runs of this revision, before the search deck's step limit was raised
-to 250 ns and the function deck read its outputs 20 us after the exit instead of 50,
-took 151.8 and 160.7 CPU-minutes. The same trim run measured 1 min 58 s and 2 min
+The last CI run, of commit 00bc496, adds a kit inverter as the controller's input on
+done and valid in the function and search decks. It gave the same figures but the
+trim row at tt (0.86% against 0.82%), in 23 min 20 s and 144.4 CPU-minutes, also
+SIGNOFF PASS for every configuration with 230 unit tests passed.
+
+Two CI runs of commits 4d23285 and 85d527e, before the search deck's step limit was
+raised to 250 ns and the function deck read its outputs 20 us after the exit instead
+of 50, took 151.8 and 160.7 CPU-minutes. The same trim run measured 1 min 58 s and 2 min
 38 s of CPU at two times on this machine, so these totals move by about a fifth
 with the host's load.
 
@@ -137,8 +142,9 @@ The datasheet rates tclk at 125 kHz. `make tclk` runs the search at each corner 
 pad currents 0.15% and 0.5% from the currents that decide bits 5 and 4. Every code
 at 125 kHz equals the one at 100 kHz, and at 150 kHz a pad current 0.15% below code
 48's current at slow ends one code high, because the gate line, which the master
-charges through the bypass, settles with a time constant of 0.6 us at tt and 1.1 to
-1.4 us at slow (doc/corners.rst).
+charges through the bypass, settles with a time constant near 0.6 us at tt and 1.1 us
+at slow (the sweep of d128588's tree and the earlier one-current sweep, both in
+doc/corners.rst).
 valid goes high with done only when the comparator read both ways during the
 search, so a search with no pad current ends at code 0 with valid low
 (function_no_pad). The settle deck's error when settle falls stayed under 0.1% at
