@@ -157,7 +157,7 @@ logic-bench: $(BUILD)/logic/fq_trim_sar_tb.vvp
 # while a row that signoff could not measure (a crash, or no figure printed) fails the
 # target. The commit and the working tree's state are written before the runs start.
 CROSSED_CONFIG := corners/crossed.toml
-CROSSED_BENCHES := startup loop comparator_dc compliance function noise settle
+CROSSED_BENCHES := startup loop comparator_dc compliance function noise settle crosstalk collapse
 CROSSED_CORNERS := sf_1v62_cold sf_1v62_hot sf_1v98_cold sf_1v98_hot \
   fs_1v62_cold fs_1v62_hot fs_1v98_cold fs_1v98_hot ss_1v62_hot ff_1v62_cold \
   ff_rchigh_1v62 ff_rchigh_1v98 ss_rclow_1v62 ss_rclow_1v98
@@ -226,3 +226,20 @@ sigma: layout
 	$(PYTHON) corners/mismatch_summary.py $(SIGMA)/comparator/spec/values.csv \
 	  --row comparator_threshold --samples $(SIGMA_SAMPLES) | tail -n +3 >> $(SIGMA)/summary.md
 	cat $(SIGMA)/summary.md
+
+# The trim fingers' DNL and INL, on the drawn array alone, in a run of their own.
+.PHONY: sigma-fingers
+
+sigma-fingers: layout
+	mkdir -p $(SIGMA)
+	{ date -u; git rev-parse HEAD; git status --short; } > $(SIGMA)/fingers-tree.txt
+	signoff sim signoff/fq_array.toml chtrim --corner tt,slow,fast --seed $(SIGMA_SEED) \
+	  --samples $(SIGMA_SAMPLES) -j 3 --out $(SIGMA)/fingers > $(SIGMA)/fingers.log 2>&1; \
+	  cat $(SIGMA)/fingers.log
+	table=$(SIGMA)/fingers/spec/table.md; \
+	if ! test -f $$table || grep -q "| not measured" $$table; then echo "sigma-fingers: rows not measured"; exit 1; fi
+	$(PYTHON) corners/mismatch_summary.py $(SIGMA)/fingers/spec/values.csv --row chtrim_dnl \
+	  --samples $(SIGMA_SAMPLES) > $(SIGMA)/fingers.md
+	$(PYTHON) corners/mismatch_summary.py $(SIGMA)/fingers/spec/values.csv --row chtrim_inl \
+	  --samples $(SIGMA_SAMPLES) | tail -n +3 >> $(SIGMA)/fingers.md
+	cat $(SIGMA)/fingers.md

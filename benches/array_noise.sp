@@ -30,10 +30,50 @@ XMIC icas_feed pcas pi vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 p
 
 Viin iin_feed iin 0
 Vicas icas_feed icas 0
-Xarray vdd 0 en settle iin icas out0 out1 out2 out3 out4 out5 out6 out7 tout fq_array
+Xarray vdd 0 en settle iin icas out0 out1 out2 out3 out4 out5 out6 out7 tout xfer
++ tc0_0 tc0_1 tc0_2 tc0_3 tc1_0 tc1_1 tc1_2 tc1_3 tc2_0 tc2_1 tc2_2 tc2_3 tc3_0 tc3_1 tc3_2 tc3_3
++ tc4_0 tc4_1 tc4_2 tc4_3 tc5_0 tc5_1 tc5_2 tc5_3 tc6_0 tc6_1 tc6_2 tc6_3 tc7_0 tc7_1 tc7_2 tc7_3
++ fq_array
 
-* TEST UNIT LOAD
+* TEST AND TRANSFER UNIT LOADS
 Xtload tout vload fq_channel
+Xxload xfer vdd fq_channel
+
+* CHANNEL TRIM
+* Every channel at tc = 0000, the same fingers as the master.
+Vtc tc_src 0 0
+Rtc0_0 tc_src tc0_0 1k
+Rtc0_1 tc_src tc0_1 1k
+Rtc0_2 tc_src tc0_2 1k
+Rtc0_3 tc_src tc0_3 1k
+Rtc1_0 tc_src tc1_0 1k
+Rtc1_1 tc_src tc1_1 1k
+Rtc1_2 tc_src tc1_2 1k
+Rtc1_3 tc_src tc1_3 1k
+Rtc2_0 tc_src tc2_0 1k
+Rtc2_1 tc_src tc2_1 1k
+Rtc2_2 tc_src tc2_2 1k
+Rtc2_3 tc_src tc2_3 1k
+Rtc3_0 tc_src tc3_0 1k
+Rtc3_1 tc_src tc3_1 1k
+Rtc3_2 tc_src tc3_2 1k
+Rtc3_3 tc_src tc3_3 1k
+Rtc4_0 tc_src tc4_0 1k
+Rtc4_1 tc_src tc4_1 1k
+Rtc4_2 tc_src tc4_2 1k
+Rtc4_3 tc_src tc4_3 1k
+Rtc5_0 tc_src tc5_0 1k
+Rtc5_1 tc_src tc5_1 1k
+Rtc5_2 tc_src tc5_2 1k
+Rtc5_3 tc_src tc5_3 1k
+Rtc6_0 tc_src tc6_0 1k
+Rtc6_1 tc_src tc6_1 1k
+Rtc6_2 tc_src tc6_2 1k
+Rtc6_3 tc_src tc6_3 1k
+Rtc7_0 tc_src tc7_0 1k
+Rtc7_1 tc_src tc7_1 1k
+Rtc7_2 tc_src tc7_2 1k
+Rtc7_3 tc_src tc7_3 1k
 
 * R_F NOISE
 * A plain resistor of R_f's value, shorted by Vrfn, whose noise current Frfn copies across R_f.

@@ -66,7 +66,17 @@ Xvalid_load valid 0 0 vdd vdd valid_b sky130_fd_sc_hd__inv_1
 * DUT
 Xtop vdd 0 en settle tmode tclk trst_n code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
 + code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done valid pad
-+ out0 out1 out2 out3 out4 out5 out6 out7 fraquil
++ out0 out1 out2 out3 out4 out5 out6 out7
++ tc0_0 tc0_1 tc0_2 tc0_3 tc1_0 tc1_1 tc1_2 tc1_3 tc2_0 tc2_1 tc2_2 tc2_3 tc3_0 tc3_1 tc3_2 tc3_3
++ tc4_0 tc4_1 tc4_2 tc4_3 tc5_0 tc5_1 tc5_2 tc5_3 tc6_0 tc6_1 tc6_2 tc6_3 tc7_0 tc7_1 tc7_2 tc7_3
++ fraquil
+
+* TRIM WORDS
+* Every channel at tc = 0000, the master's own fingers.
+Xword vdd 0
++ tc0_0 tc0_1 tc0_2 tc0_3 tc1_0 tc1_1 tc1_2 tc1_3 tc2_0 tc2_1 tc2_2 tc2_3 tc3_0 tc3_1 tc3_2 tc3_3
++ tc4_0 tc4_1 tc4_2 tc4_3 tc5_0 tc5_1 tc5_2 tc5_3 tc6_0 tc6_1 tc6_2 tc6_3 tc7_0 tc7_1 tc7_2 tc7_3
++ fq_tc_word
 
 .include $ROOT/benches/channel_loads.spice
 

@@ -40,7 +40,7 @@ NOISE_SWEEP = "dec 20 1k 10meg"
 SWITCHES = {".param MC_MM_SWITCH=0": ".param MC_MM_SWITCH=1",
             ".param MC_PR_SWITCH=0": ".param MC_PR_SWITCH=1"}
 OPTION_SEED = re.compile(r"(?i)^(\.option\b.*\bseed=)(\d+)\b")
-ARRAY_PORTS = {"iin": "im_array", "icas": "icas_array", "tout": "tout",
+ARRAY_PORTS = {"iin": "im_array", "icas": "icas_array", "tout": "tout", "xfer": "xblocks.xfer",
                **{f"out{k}": f"out{k}" for k in range(8)}}  # array pin: node of the decks
 UNIT_DRAINS = tuple(f"out{k}" for k in range(8)) + ("vgm",)
 LEG_NETS = {"base": "pb", **{f"bit{bit}": f"p{bit}" for bit in range(6)},
@@ -86,36 +86,50 @@ def subckt_devices(text, cell):
     return devices
 
 
-def unit_devices(devices, drain):
-    """The cascode, bottom fingers and source resistors of the unit whose drain is drain.
+def other_terminal(nodes, node):
+    """The source or drain of a transistor that is not node. Magic writes a device's source
+    and drain in either order."""
+    return nodes[2] if nodes[0] == node else nodes[0]
 
-    The array must be flat, as Magic extracts it: the cascode has its gate on vcas, the
-    bottom fingers drain into its source, and res_high_po strips run from their sources
-    to vss.
+
+def unit_legs(devices, drain):
+    """The legs of the unit whose drain is drain: each a cascode into drain, the bottom
+    devices under it and their source resistors. The base and every trim finger is a leg of
+    its own, and a finger's cascode gate is on vcas, on vss or on its switch.
+
+    The array must be flat, as Magic extracts it. A transistor on drain whose other side
+    holds no bottom device (the bypass switch, a pull-down, a clamp) is no leg.
     """
-    cascodes = [name for name, (model, nodes) in devices.items()
-                if "nfet" in model and nodes[0] == drain and nodes[1] == "vcas"]
-    if len(cascodes) != 1:
-        raise fqbench.BenchError(f"{len(cascodes)} cascodes drain into {drain}; a flat "
+    legs = []
+    for name, (model, nodes) in sorted(devices.items()):
+        if "nfet" not in model or drain not in (nodes[0], nodes[2]):
+            continue
+        inner = other_terminal(nodes, drain)
+        if inner in ("vss", drain):
+            continue
+        bottom = sorted(other for other, (kind, terminals) in devices.items()
+                        if "nfet" in kind and other != name and inner in (terminals[0], terminals[2])
+                        and terminals[1] != "vss")
+        if not bottom:
+            continue
+        reached = {other_terminal(devices[other][1], inner) for other in bottom} - {"vss"}
+        resistors = set()
+        while True:
+            found = {other for other, (kind, terminals) in devices.items()
+                     if "res_high_po" in kind and other not in resistors
+                     and reached & set(terminals[:2])}
+            if not found:
+                break
+            resistors |= found
+            reached |= {node for other in found for node in devices[other][1][:2]} - {"vss"}
+        if not resistors:
+            raise fqbench.BenchError(f"no source resistor under {name}, a leg of {drain}")
+        legs.append({"cascode": name, "inner": inner, "bottom": bottom,
+                     "resistors": sorted(resistors)})
+    if not legs:
+        raise fqbench.BenchError(f"no cascode with bottom devices drains into {drain}; a flat "
                                  "extracted array is needed")
-    inner = devices[cascodes[0]][1][2]
-    bottom = [name for name, (model, nodes) in devices.items()
-              if "nfet" in model and nodes[0] == inner and name != cascodes[0]]
-    if not bottom:
-        raise fqbench.BenchError(f"no bottom device under the cascode of {drain}")
-    reached = {devices[name][1][2] for name in bottom}
-    resistors = set()
-    while True:
-        found = {name for name, (model, nodes) in devices.items()
-                 if "res_high_po" in model and name not in resistors
-                 and reached & set(nodes[:2])}
-        if not found:
-            break
-        resistors |= found
-        reached |= {node for name in found for node in devices[name][1][:2]} - {"vss"}
-    if not resistors:
-        raise fqbench.BenchError(f"no source resistor in the unit of {drain}")
-    return {"bottom": bottom, "resistors": sorted(resistors), "cascode": cascodes}
+    return legs
 
 
 def resistor_chain(devices, start, end):
@@ -143,16 +157,17 @@ def gates_on(devices, node):
 
 
 def array_map(devices, drains=UNIT_DRAINS):
-    """The array's devices that the noise model reads: every unit's cascode, bottom fingers
-    and each finger's strips, the cascode bias line and its gates, and the gates on vgf."""
+    """The array's devices that the noise model reads: every unit's legs (cascode, bottom
+    fingers and each finger's strips), the cascode bias line and its gates, and the gates on vgf."""
     units = {}
     for drain in drains:
-        unit = unit_devices(devices, drain)
-        units[drain] = {
-            "cascode": unit["cascode"][0],
-            "fingers": [(finger, resistor_chain(devices, devices[finger][1][2], "vss"))
-                        for finger in unit["bottom"]],
-        }
+        units[drain] = []
+        for leg in unit_legs(devices, drain):
+            fingers = [(finger, resistor_chain(devices,
+                                               other_terminal(devices[finger][1], leg["inner"]),
+                                               "vss"))
+                       for finger in leg["bottom"]]
+            units[drain].append({"cascode": leg["cascode"], "fingers": fingers})
     replicas = [name for name, (model, nodes) in devices.items()
                 if "nfet" in model and nodes[0] == nodes[1] == "icas"]
     if len(replicas) != 1:
@@ -465,11 +480,12 @@ def terminal_voltages(figures, nodes):
 
 def run_operating_point(env, fixture, segments, folder, code, layout):
     """The bias blocks in normal mode at the code: every device that the noise model reads."""
-    fingers = [finger for unit in layout["units"].values() for finger, _ in unit["fingers"]]
-    transistors = sorted({layout["replica"], *fingers, *layout["line_gates"],
+    legs = [leg for unit in layout["units"].values() for leg in unit]
+    fingers = [finger for leg in legs for finger, _ in leg["fingers"]]
+    cascodes = [leg["cascode"] for leg in legs]
+    transistors = sorted({layout["replica"], *fingers, *cascodes, *layout["line_gates"],
                           *layout["filter_gates"]})
-    resistors = sorted({strip for unit in layout["units"].values()
-                        for _, strips in unit["fingers"] for strip in strips}
+    resistors = sorted({strip for leg in legs for _, strips in leg["fingers"] for strip in strips}
                        | set(layout["bias_resistors"]) | set(layout["line_resistors"]))
     nodes = {node for name in transistors for node in layout["nodes"][name]} - {"vss"}
     deck = fill("operating_point.sp", {
@@ -483,6 +499,21 @@ def run_operating_point(env, fixture, segments, folder, code, layout):
     if not 1e3 < fqbench.need(figures, "rf_ohm") < 1e9:
         raise fqbench.BenchError(f"R_f read as {figures['rf_ohm']} Ohm")
     return figures
+
+
+def conducting_legs(layout, point, share=0.01):
+    """The layout with each unit's legs cut to those that conduct at the operating point,
+    largest first. A trim finger that is off carries only leakage and makes no noise."""
+    units = {}
+    for drain, legs in layout["units"].items():
+        currents = {leg["cascode"]: abs(fqbench.need(point, f"id_{leg['cascode']}"))
+                    for leg in legs}
+        total = sum(currents.values())
+        if not total > 0:
+            raise fqbench.BenchError(f"the unit of {drain} carries no current")
+        units[drain] = sorted((leg for leg in legs if currents[leg["cascode"]] > share * total),
+                              key=lambda leg: -currents[leg["cascode"]])
+    return {**layout, "units": units}
 
 
 def run_device_noise(env, folder, name, model_line, voltages):
@@ -544,9 +575,9 @@ def run_feed_noise(env, fixture, folder, code, point):
 def run_devices(env, folder, layout, lines, point):
     """Every unit's fingers and cascode, and the bias replica, each alone at its operating
     point. Returns the frequencies and, by name, (Device, thermal, flicker)."""
-    names = [layout["replica"]] + [name for unit in layout["units"].values()
-                                   for name in [unit["cascode"]]
-                                   + [finger for finger, _ in unit["fingers"]]]
+    names = [layout["replica"]] + [name for unit in layout["units"].values() for leg in unit
+                                   for name in [leg["cascode"]]
+                                   + [finger for finger, _ in leg["fingers"]]]
     devices = {}
     frequency = None
     for name in names:
@@ -610,12 +641,15 @@ def strip_resistance(point, strips):
 
 
 def build_unit(frequency, layout, point, devices, drain, temperature):
-    unit = layout["units"][drain]
-    fingers = [noise.Finger(devices[finger][0], strip_resistance(point, strips),
-                            devices[finger][1], devices[finger][2])
-               for finger, strips in unit["fingers"]]
-    cascode, cascode_thermal, cascode_flicker = devices[unit["cascode"]]
-    return noise.Unit(frequency, fingers, cascode, cascode_thermal + cascode_flicker, temperature)
+    legs = []
+    for leg in layout["units"][drain]:
+        fingers = [noise.Finger(devices[finger][0], strip_resistance(point, strips),
+                                devices[finger][1], devices[finger][2])
+                   for finger, strips in leg["fingers"]]
+        cascode, cascode_thermal, cascode_flicker = devices[leg["cascode"]]
+        legs.append(noise.Unit(frequency, fingers, cascode, cascode_thermal + cascode_flicker,
+                               temperature))
+    return noise.Legs(legs)
 
 
 def filter_capacitance(point, layout):
@@ -770,6 +804,7 @@ def main():
         samples = run_samples(env, fixture, folder, nominal["code"], probes)
         code = nominal["code"]
         point = run_operating_point(env, fixture, segments, folder, code, layout)
+        layout = conducting_legs(layout, point)
         frequency, devices = run_devices(env, folder, layout, lines, point)
         feed = run_feed_noise(env, fixture, folder, code, point)
         circuit = run_circuit(env, fixture, segments, folder, code)

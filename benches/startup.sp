@@ -30,9 +30,12 @@ rrndn rndn 0 {rin}
 
 * LOADS
 * The array takes the master current and the cascode reference current, as on the chip. settle
-* is held high, so the gate line follows the master, and the sinks drain from the supply.
+* is held high, so the gate line follows the master, and the sinks drain from the supply. The
+* trim pins sit at tc = 0000.
 vim iout im 0
-xarray vdd 0 en vdd im icas vdd vdd vdd vdd vdd vdd vdd vdd vdd fq_array
+xarray vdd 0 en vdd im icas vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ fq_array
 
 * ESTIMATED WIRE LOADS
 cw_vbp vbp 0 60f

@@ -183,26 +183,31 @@ class Canvas:
                 self.box(MCON, cx, cy, cx + 0.17, cy + 0.17)
         self.box(MET1, columns[0] - 0.04, rows[0] - 0.06, columns[-1] + 0.21, rows[-1] + 0.23)
 
-    def serpentine(self, x, y, w, l, count, pitch):
+    def serpentine(self, x, y, w, l, count, pitch, heads="bottom"):
         """Poly resistor of count strips, bodies from y to y + l, joined by bends of width w.
 
         The bends alternate between top and bottom, and the two ends take contact heads
-        below the first and last strips, so count must be even.
+        below the first and last strips (above them with heads="top"), so count must be even.
         """
         pieces = []
         for index in range(count):
             left = x + index * pitch
             pieces.append((left, y, left + w, y + l))
             if index < count - 1:
-                bend = y + l if index % 2 == 0 else y - w
+                upper = (index % 2 == 0) == (heads == "bottom")
+                bend = y + l if upper else y - w
                 pieces.append((left, bend, left + pitch + w, bend + w))
         for piece in pieces:
             self.box(POLY, *piece)
             self.box(POLYRES, *piece)
         last = x + (count - 1) * pitch
         for left in (x, last):
-            self.box(POLY, left, y - 2.08, left + w, y)
-            self.resistor_head(left, w, y - 2.0, y, strap=True)
+            if heads == "bottom":
+                self.box(POLY, left, y - 2.08, left + w, y)
+                self.resistor_head(left, w, y - 2.0, y, strap=True)
+            else:
+                self.box(POLY, left, y + l, left + w, y + l + 2.08)
+                self.resistor_head(left, w, y + l, y + l + 2.0, strap=True)
         return dict(first=x + w / 2, last=last + w / 2)
 
     def resistor_marks(self, x0, y0, x1, y1, kind="high"):

@@ -8,31 +8,60 @@ from devices import (
 )
 
 
-# ARRAY GEOMETRY
-PITCH = 9.75                   # one finger and its three resistor strips
-COLUMNS = 22
-UNITS = ["M", "T", "S0", "S1", "S2", "S3", "S4", "S5", "S6", "S7"]
-CASCODE_ORDER = ["S0", "S1", "S2", "S3", "S4", "S5", "S6", "S7", "T", "M"]
-DRAIN_NET = {"M": "vgm", "T": "tout", **{f"S{k}": f"out{k}" for k in range(8)}}
+# FLOORPLAN
+# Columns from left to right: a dummy, one half of every unit in the order of UNITS, the other
+# halves in the reverse order, and a dummy. Columns right of the centre are drawn mirrored, so
+# the two halves of every finger sit symmetrically about the array's centre.
+UNITS = ["M", "X0", "X1", "T", "S0", "S1", "S2", "S3", "S4", "S5", "S6", "S7"]
+FLOORPLAN = ["D"] + UNITS + UNITS[::-1] + ["D"]
+PITCH = 20.0
+CENTRE = len(FLOORPLAN) * PITCH / 2
+DRAIN_NET = {"M": "vgm", "T": "tout", "X0": "xfer", "X1": "xfer", **{f"S{k}": f"out{k}" for k in range(8)}}
 
-FINGER_W, FINGER_L = 15.5, 6.5
-CASCODE_W, CASCODE_L = 8.0, 1.0
-SOURCE_W, SOURCE_L = 2.3, 22.5
-STRIP_OFFSETS = (0.3, 3.55, 6.8)   # c, b, a strips of one column
+# Finger halves of one column, in the unmirrored frame: bottom device size, cascode size, and
+# the source resistor as strips of STRIP_W at STRIP_PITCH (the base is one wide strip).
+FINGERS = ["base", "3", "2", "1", "0"]
+CURRENT = {"base": 16.0, "3": 4.0, "2": 2.0, "1": 1.0, "0": 0.5}
+BOTTOM = {"base": (12.4, 6.5), "3": (3.44, 6.5), "2": (1.87, 6.5), "1": (1.0, 6.5), "0": (0.945, 13.0)}
+CASCODE = {"base": (6.4, 1.0), "3": (1.6, 1.0), "2": (0.8, 1.0), "1": (0.42, 1.0), "0": (0.42, 2.0)}
+STRIP_W, STRIP_L, STRIP_PITCH = 0.5, 73.7, 0.98
+BASE_STRIP_W = 1.95
+STRIP_X = {"base": 0.8, "3": 3.55, "2": 4.85, "1": 7.13, "0": 11.37}
+STRIPS = {"3": 1, "2": 2, "1": 4, "0": 8}
+TAP_X = 0.25                 # substrate tie column
+DEVICE_X = 1.3               # left edge of every bottom device's diffusion
+GATE_LANE = 15.5
+LANE = {"base": 16.1, "3": 16.7, "2": 17.3, "1": 17.9, "0": 18.48}
 
+# HEIGHTS
 RAIL_TOP = 1.4
 STRAP_LOW = -6.0
 RES_BODY = 4.58
-FINGER_Y = 30.4
-T_VSS_LOW, T_VGF, T_VSS_HIGH, T_VGM = 47.2, 48.0, 48.8, 49.6
-X_TRACK0 = 50.4
-VCAS_Y = 58.6
-CASCODE_Y = 60.0
-PIN_Y = 70.2
-TOP_ROUTE = 92.5
-TAP_ROW = 69.2
+RES_TOP = RES_BODY + STRIP_L
+B_VSS = 81.2                 # vss rail over the resistor heads
+B_SOURCE = {"3": 82.0, "2": 82.7, "1": 83.4}
+DEVICE_GAP = 2.2
+DEVICE_Y0 = 85.0
+T_VSS_LOW, T_VGF, T_VSS_HIGH, T_VGM = 115.4, 116.2, 117.0, 117.8
+X_TRACK0, X_PITCH = 118.8, 0.7
+CASCODE_TAP = 160.9
+CASCODE_Y = 161.8
+DRAIN_BUS, VCAS_Y, VSS_Y = 169.4, 170.2, 170.9
+SWITCH_Y = 172.0
+PIN_Y = 185.0
+TOP_ROUTE = 190.0
 
-CF_X = 217.0
+# CASCODE GROUPS AND SWITCH CELLS
+SLICE = 5.0                  # one trim bit of a switch cell
+SLICE_X0 = 2.4               # first slice from the group's left edge
+GROUP_W = SLICE_X0 + 4 * SLICE
+OUT_X = GROUP_W + 0.8        # output riser from the group's left edge
+VCAS_X = GROUP_W             # vcas riser to the switch cell
+# Beside each sink output a strip CLAMP_W wide is kept clear for the output's clamp. Only the
+# vcas, vss and vdd tracks of the cascode and switch rows cross it, in met2.
+CLAMP_W = 16.0
+
+CF_X = len(FLOORPLAN) * PITCH + 3.0
 CF_L, CF_W, CF_SD = 20.0, 17.5, 0.5
 CF_RAILS = (10.5, 50.9, 91.3)          # vss rail and tap below, between and above the row pairs
 CF_ROWS = ((12.1, "top"), (31.8, "bottom"), (52.5, "top"), (72.2, "bottom"))
@@ -42,29 +71,185 @@ RF_X = CF_X + 4 * CF_L + 5 * CF_SD + 3.6
 RF_SEGMENTS, RF_LENGTH, RF_PITCH = 50, 69.185, 0.83   # Magic counts a bend as one pitch, so l is 3499.92
 
 
-def column_x(k):
-    return k * PITCH
+def extent(finger):
+    return 2 * 0.29 + BOTTOM[finger][1]
 
 
-def unit_of_column(k):
-    if k in (0, COLUMNS - 1):
-        return "D"
-    return UNITS[min(k, COLUMNS - 1 - k) - 1]
+def strips_width(finger):
+    if finger == "base":
+        return BASE_STRIP_W
+    return (STRIPS[finger] - 1) * STRIP_PITCH + STRIP_W
 
 
-def draw_array(canvas):
+def device_y(finger):
+    y = DEVICE_Y0
+    for name in FINGERS:
+        if name == finger:
+            return y
+        y += BOTTOM[name][0] + DEVICE_GAP
+    raise KeyError(finger)
+
+
+def local_centres(finger):
+    """Local x of a finger half's bottom device and source resistor, unmirrored column."""
+    return DEVICE_X + extent(finger) / 2, STRIP_X[finger] + strips_width(finger) / 2
+
+
+def finger_halves(floorplan=FLOORPLAN):
+    """Every finger half of every unit: (unit, finger, device x, resistor x) in the array."""
+    halves = []
+    middle = len(floorplan) / 2
+    for index, unit in enumerate(floorplan):
+        if unit == "D":
+            continue
+        for finger in FINGERS:
+            device, resistor = local_centres(finger)
+            if index >= middle:
+                device, resistor = PITCH - device, PITCH - resistor
+            halves.append((unit, finger, index * PITCH + device, index * PITCH + resistor))
+    return halves
+
+
+class Column:
+    """One column of the finger row, mirrored right of the array's centre."""
+
+    def __init__(self, index):
+        self.index = index
+        self.left = index * PITCH
+        self.flipped = index >= len(FLOORPLAN) / 2
+        self.unit = FLOORPLAN[index]
+
+    def x(self, local):
+        return self.left + (PITCH - local if self.flipped else local)
+
+    def start(self, local, width):
+        """Drawn left edge of an object that spans [local, local + width] unmirrored."""
+        return self.x(local + width) if self.flipped else self.x(local)
+
+
+def column_mos(canvas, column, finger):
+    w, l = BOTTOM[finger]
+    y = device_y(finger)
+    device = canvas.mos(column.start(DEVICE_X, extent(finger)), y, w, l, gate="top")
+    if column.flipped:
+        device["source"], device["drain"] = device["drain"], device["source"]
+    return device, y
+
+
+def jog(canvas, y, x0, x1):
+    canvas.track(y, min(x0, x1), max(x0, x1), width=0.32)
+
+
+def draw_resistors(canvas, column):
+    """Source resistors of one column. Returns the x of each finger's source head."""
     c = canvas
-    array_right = column_x(COLUMNS)
-    finger_x = {}
+    heads = {}
+
+    # BASE AND BIT 3 STRIPS
+    for finger in ("base",) if column.unit == "D" else ("base", "3"):
+        width = BASE_STRIP_W if finger == "base" else STRIP_W
+        left = column.start(STRIP_X[finger], width)
+        c.poly_resistor(left, RES_BODY, width, STRIP_L, terminals=("top", "bottom"))
+        c.box(MET1, left + 0.1, RAIL_TOP - 0.2, left + width - 0.1, RES_BODY - 1.0)
+        heads[finger] = left + width / 2
+
+    # SERPENTINES
+    # Both heads sit at the top. The head nearer the lanes is the source, the other goes to
+    # the vss rail over the heads.
+    if column.unit == "D":
+        return heads
+    for finger in ("2", "1", "0"):
+        left = column.start(STRIP_X[finger], strips_width(finger))
+        ends = c.serpentine(left, RES_BODY, STRIP_W, STRIP_L, STRIPS[finger], STRIP_PITCH, heads="top")
+        source, ground = (ends["first"], ends["last"]) if column.flipped else (ends["last"], ends["first"])
+        heads[finger] = source
+        c.drop(ground, RES_TOP + 1.0, B_VSS)
+    return heads
+
+
+def draw_column(canvas, column, gate_track):
+    """Bottom devices, resistors, tie and lanes of one column. Returns each lane's x."""
+    c = canvas
+    heads = draw_resistors(canvas, column)
+
+    # SUBSTRATE TIE
+    tap_x = column.x(TAP_X)
+    top = device_y("0") + BOTTOM["0"][0]
+    c.box(TAP, tap_x - 0.25, DEVICE_Y0 - 0.3, tap_x + 0.25, top)
+    c.box(PSDM, tap_x - 0.375, DEVICE_Y0 - 0.425, tap_x + 0.375, top + 0.125)
+    c.contact_column(tap_x - 0.085, tap_x + 0.085, DEVICE_Y0 - 0.3, top, strap=False)
+    c.box(LI, tap_x - 0.085, B_VSS - 0.1, tap_x + 0.085, DEVICE_Y0)
+    c.mcon(tap_x, B_VSS)
+    c.via1(tap_x, B_VSS)
+
+    # DUMMY
+    if column.unit == "D":
+        device, y = column_mos(canvas, column, "base")
+        w = BOTTOM["base"][0]
+        c.vertical(device["source"], RES_TOP + 1.0, device["strap"][0] + 0.1)
+        c.via1(device["source"], B_VSS)
+        short = y - 0.75
+        c.box(MET1, min(device["source"], device["drain"]) - 0.115, short - 0.15,
+              max(device["source"], device["drain"]) + 0.115, short + 0.15)
+        c.vertical(device["drain"], short - 0.15, y + w + 0.465)
+        c.box(MET1, min(device["gate"], device["drain"]) - 0.115, y + w + 0.175,
+              max(device["gate"], device["drain"]) + 0.115, y + w + 0.465)
+        return None
+
+    lanes = {finger: column.x(LANE[finger]) for finger in FINGERS}
+    gate_lane = column.x(GATE_LANE)
+    for finger in FINGERS:
+        device, y = column_mos(canvas, column, finger)
+        w = BOTTOM[finger][0]
+
+        # SOURCE
+        if finger == "base":
+            c.vertical(device["source"], RES_TOP + 1.0, device["strap"][0] + 0.1)
+        else:
+            c.vertical(device["source"], y - 0.56, device["strap"][0] + 0.1)
+            c.via1(device["source"], y - 0.4)
+            jog(c, y - 0.4, device["source"], lanes[finger])
+            c.via1(lanes[finger], y - 0.4)
+            if finger == "0":
+                c.vertical(lanes[finger], RES_TOP + 1.0, y - 0.4)
+            else:
+                c.vertical(lanes[finger], B_SOURCE[finger], y - 0.4)
+                c.via1(lanes[finger], B_SOURCE[finger])
+                c.drop(heads[finger], RES_TOP + 1.0, B_SOURCE[finger])
+                jog(c, B_SOURCE[finger], heads[finger], lanes[finger])
+
+        # DRAIN
+        c.vertical(device["drain"], device["strap"][1] - 0.1, y + w + 1.06)
+        c.via1(device["drain"], y + w + 0.9)
+        jog(c, y + w + 0.9, device["drain"], lanes[finger])
+        c.via1(lanes[finger], y + w + 0.9)
+
+        # GATE
+        c.via1(device["gate"], y + w + 0.32)
+        jog(c, y + w + 0.32, device["gate"], gate_lane)
+        c.via1(gate_lane, y + w + 0.32)
+
+    base_gate = device_y("base") + BOTTOM["base"][0] + 0.32
+    c.vertical(gate_lane, base_gate, gate_track)
+    c.via1(gate_lane, gate_track)
+    return lanes
+
+
+def x_track(unit_index, finger):
+    return X_TRACK0 + X_PITCH * (len(FINGERS) * unit_index + FINGERS.index(finger))
+
+
+def draw_columns(canvas):
+    c = canvas
+    array_right = len(FLOORPLAN) * PITCH
 
     # SUBSTRATE RAIL
     c.box(MET1, -22.5, 0.0, RF_X - 2.0, RAIL_TOP)
     c.tap(-22.0, 0.45, RF_X - 2.5, 0.95)
 
     # RAIL STRAP
-    # The units return 200 uA along the rail. Alone, the 1.4 um met1 rail would sit about
-    # 0.5 mV higher under the middle columns than under the end ones, which is 0.2% between
-    # the test unit and the middle sinks, so it is widened and doubled in met2.
+    # The units return their current along the rail, so it is widened and doubled in met2 to
+    # keep the sources of the middle columns level with those at the ends.
     c.box(MET1, -22.5, STRAP_LOW, RF_X - 7.0, 0.0)
     c.box(MET2, -22.5, STRAP_LOW, RF_X - 7.0, RAIL_TOP - 0.2)
     for row in range(7):
@@ -73,105 +258,219 @@ def draw_array(canvas):
             x = -22.0 + column
             c.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
-    # SOURCE RESISTORS
-    c.resistor_marks(column_x(0) + STRIP_OFFSETS[0], RES_BODY - 2.08,
-                     column_x(COLUMNS - 1) + STRIP_OFFSETS[2] + SOURCE_W, RES_BODY + SOURCE_L + 2.08)
-    for k in range(COLUMNS):
-        x = column_x(k)
-        strip_c, strip_b, strip_a = (x + offset for offset in STRIP_OFFSETS)
-        c.poly_resistor(strip_c, RES_BODY, SOURCE_W, SOURCE_L, terminals=("top",))
-        c.poly_resistor(strip_b, RES_BODY, SOURCE_W, SOURCE_L)
-        c.poly_resistor(strip_a, RES_BODY, SOURCE_W, SOURCE_L, terminals=("bottom",))
-        top_li = (RES_BODY + SOURCE_L + 0.3, RES_BODY + SOURCE_L + 1.7)
-        bottom_li = (RES_BODY - 1.7, RES_BODY - 0.3)
-        c.box(LI, strip_b + SOURCE_W, top_li[0], strip_a, top_li[1])
-        c.box(LI, strip_c + SOURCE_W, bottom_li[0], strip_b, bottom_li[1])
-        c.box(MET1, strip_a + 0.1, RAIL_TOP - 0.2, strip_a + SOURCE_W - 0.1, RES_BODY - 1.0)
+    # SOURCE RESISTOR MARKERS
+    c.resistor_marks(STRIP_X["base"], RES_BODY - 2.08, array_right - STRIP_X["base"], RES_TOP + 2.08)
 
-    # BOTTOM FINGERS
-    for k in range(COLUMNS):
-        x = column_x(k)
-        unit = unit_of_column(k)
-        finger = c.mos(x + 0.2, FINGER_Y, FINGER_W, FINGER_L, gate="top")
-        finger_x[k] = finger
-        c.vertical(finger["source"], RES_BODY + SOURCE_L + 1.0, finger["strap"][0] + 0.1)
-        c.box(MET1, finger["source"] - 0.115, RES_BODY + SOURCE_L + 0.6, x + 1.3, RES_BODY + SOURCE_L + 1.6)
-        gate_track = {"D": T_VSS_LOW, "M": T_VGM}.get(unit, T_VGF)
-        c.drop(finger["gate"], finger["gate_edge"] - 0.1, gate_track)
-        if unit == "D":
-            short_y = FINGER_Y - 0.75
-            c.box(MET1, finger["source"] - 0.115, short_y - 0.15, finger["drain"] + 0.115, short_y + 0.15)
-            c.vertical(finger["drain"], short_y - 0.15, finger["strap"][0] + 0.1)
-            c.drop(finger["drain"], finger["strap"][1] - 0.1, T_VSS_LOW)
-
-    # SUBSTRATE TIES BETWEEN THE FINGERS
-    for k in range(COLUMNS - 1):
-        x = column_x(k) + 8.55
-        c.box(TAP, x - 0.25, FINGER_Y, x + 0.25, FINGER_Y + FINGER_W)
-        c.box(PSDM, x - 0.375, FINGER_Y - 0.125, x + 0.375, FINGER_Y + FINGER_W + 0.125)
-        c.contact_column(x - 0.085, x + 0.085, FINGER_Y, FINGER_Y + FINGER_W, strap=False)
-        c.box(LI, x - 0.085, FINGER_Y + FINGER_W - 0.5, x + 0.085, T_VSS_LOW - 0.215)
-        c.mcon(x, T_VSS_LOW - 0.3)
-        c.via1(x, T_VSS_LOW)
-
-    # GATE TRACKS
-    # vgf runs between two vss tracks from the first sink column to C_f.
-    c.track(T_VSS_LOW, -1.2, CF_X - 1.2)
-    c.track(T_VGF, finger_x[2]["gate"], CF_X - 0.35)
-    c.track(T_VSS_HIGH, -1.2, CF_X - 1.2)
-    c.track(T_VGM, finger_x[1]["gate"], array_right + 0.5)
-    c.label("vgf", MET2_LABEL, finger_x[10]["gate"] + 1.0, T_VGF)
-    c.label("vgm", MET2_LABEL, finger_x[10]["gate"] + 1.0, T_VGM)
-
-    # LEFT VSS SPINE
-    c.vertical(-1.2, 0.0, TAP_ROW + 0.2, width=0.6)
-    for y in (T_VSS_LOW, T_VSS_HIGH, TAP_ROW):
+    # COLUMNS
+    lanes = {}
+    for index in range(len(FLOORPLAN)):
+        column = Column(index)
+        gate_track = T_VGM if column.unit == "M" else T_VGF
+        lanes[index] = draw_column(c, column, gate_track)
+    c.track(B_VSS, -1.2, array_right - 0.25)
+    for y in (B_VSS, T_VSS_LOW, T_VSS_HIGH):
         c.via1(-1.2, y)
 
-    # CASCODES
-    cascode = {}
-    for j, unit in enumerate(CASCODE_ORDER):
-        x = column_x(2 * j + 1) + 2.0
-        cascode[unit] = c.mos(x, CASCODE_Y, CASCODE_W, CASCODE_L, gate="bottom")
-        c.drop(cascode[unit]["gate"], cascode[unit]["gate_edge"] + 0.1, VCAS_Y)
-    c.track(VCAS_Y, -4.75, cascode[CASCODE_ORDER[-1]]["gate"])
-    c.label("vcas", MET2_LABEL, cascode[CASCODE_ORDER[0]]["gate"] + 1.0, VCAS_Y)
+    # GATE TRACKS
+    # vgf runs between two vss tracks from the first column on it to C_f.
+    gate_lanes = {index: Column(index).x(GATE_LANE) for index in lanes if lanes[index]}
+    first_vgf = min(x for index, x in gate_lanes.items() if FLOORPLAN[index] != "M")
+    master_lanes = [x for index, x in gate_lanes.items() if FLOORPLAN[index] == "M"]
+    c.track(T_VSS_LOW, -1.2, CF_X - 1.2)
+    c.track(T_VGF, first_vgf, CF_X - 0.35)
+    c.track(T_VSS_HIGH, -1.2, CF_X - 1.2)
+    c.track(T_VGM, min(master_lanes), array_right + 0.5)
+    c.label("vgf", MET2_LABEL, first_vgf + 1.0, T_VGF)
+    c.label("vgm", MET2_LABEL, min(master_lanes) + 1.0, T_VGM)
 
-    # CASCODE SOURCES
-    # One met2 track for each unit joins its two fingers and its cascode.
-    for index, unit in enumerate(UNITS):
-        y = X_TRACK0 + 0.8 * index
-        left, right = index + 1, COLUMNS - 2 - index
-        source = cascode[unit]["source"]
-        for k in (left, right):
-            c.drop(finger_x[k]["drain"], finger_x[k]["strap"][1] - 0.1, y)
-        c.drop(source, cascode[unit]["strap"][0] + 0.1, y)
-        xs = [finger_x[left]["drain"], finger_x[right]["drain"], source]
-        c.track(y, min(xs), max(xs))
-
-    # SUBSTRATE TIE OVER THE CASCODES
-    c.tap(0.5, TAP_ROW - 0.2, column_x(19) + 8.0, TAP_ROW + 0.2, strap=False)
-    c.track(TAP_ROW, -1.2, column_x(19) + 7.0)
-    for j in range(len(CASCODE_ORDER)):
-        x = column_x(2 * j + 1) + 6.0
-        c.mcon(x, TAP_ROW)
-        c.via1(x, TAP_ROW)
-
-    # OUTPUTS
-    for unit in CASCODE_ORDER:
-        drain = cascode[unit]["drain"]
-        if unit == "M":
-            c.drop(drain, cascode[unit]["strap"][1] - 0.1, TOP_ROUTE)
+    # LANES TO THE CASCODE SOURCE TRACKS
+    for index, column_lanes in lanes.items():
+        if not column_lanes:
             continue
-        c.vertical(drain, cascode[unit]["strap"][1] - 0.1, PIN_Y + 0.3)
-        c.box(MET1, drain - 0.25, PIN_Y - 0.4, drain + 0.25, PIN_Y + 0.3)
-        c.pin(DRAIN_NET[unit], 1, drain, PIN_Y)
+        unit_index = UNITS.index(FLOORPLAN[index])
+        for finger, x in column_lanes.items():
+            top = device_y(finger) + BOTTOM[finger][0] + 0.9
+            c.vertical(x, top, x_track(unit_index, finger))
+            c.via1(x, x_track(unit_index, finger))
+    return lanes
 
-    # VGM RISER TO THE TOP ROUTE
-    riser = array_right + 0.5
-    c.via1(riser, T_VGM)
-    c.drop(riser, T_VGM, TOP_ROUTE)
-    return cascode[CASCODE_ORDER[-1]]["drain"]
+
+def draw_cascode_group(canvas, unit, gx):
+    """The five cascodes of one unit. Returns each one's device dict by finger."""
+    c = canvas
+    devices = {}
+    for index, finger in enumerate(FINGERS):
+        w, l = CASCODE[finger]
+        if finger == "base":
+            x = gx
+        else:
+            gate_x = gx + SLICE_X0 + SLICE * int(finger) + 4.2
+            x = gate_x - 0.29 - l / 2
+        devices[finger] = c.mos(x, CASCODE_Y, w, l, gate="top")
+
+    # DRAINS
+    for device in devices.values():
+        c.vertical(device["drain"], device["strap"][1] - 0.1, DRAIN_BUS + 0.16)
+        c.via1(device["drain"], DRAIN_BUS)
+    c.track(DRAIN_BUS, devices["base"]["drain"], gx + OUT_X)
+
+    # GATES
+    # The master, test and transfer units hold n = 8. A sink's finger gates go up to its
+    # switch cell.
+    for finger, device in devices.items():
+        edge = device["gate_edge"] - 0.1
+        if finger in ("base", "3") and (finger == "base" or not unit.startswith("S")):
+            c.drop(device["gate"], edge, VCAS_Y)
+        elif not unit.startswith("S"):
+            c.drop(device["gate"], edge, VSS_Y)
+        else:
+            c.vertical(device["gate"], edge, SWITCH_Y + 8.46)
+    return devices
+
+
+def draw_switch_cell(canvas, channel, gx):
+    """Trim switches of one channel above its cascode group."""
+    c = canvas
+    l_vss, l_o, l_c = SWITCH_Y, SWITCH_Y + 0.7, SWITCH_Y + 1.4
+    n_y = SWITCH_Y + 2.4
+    m_t, m_o = SWITCH_Y + 3.9, SWITCH_Y + 4.6
+    p_y = SWITCH_Y + 5.9
+    u_o, u_c, u_vcas, u_vdd = SWITCH_Y + 7.6, SWITCH_Y + 8.3, SWITCH_Y + 9.0, SWITCH_Y + 9.7
+    ntap = SWITCH_Y + 10.7
+    left, right = gx + SLICE_X0 - 0.4, gx + SLICE_X0 + 4 * SLICE - 0.4
+
+    # WELL, TIES
+    c.box(NWELL, left - 0.6, SWITCH_Y + 4.2, right + 0.2, ntap + 0.7)
+    c.tap(left - 0.2, ntap - 0.2, right, ntap + 0.2, kind="n", strap=False)
+    c.tap(left - 0.2, SWITCH_Y - 0.9, right, SWITCH_Y - 0.5, kind="p", strap=False)
+
+    for bit in range(4):
+        sx = gx + SLICE_X0 + SLICE * bit
+        t_riser, o_riser, c_riser = sx, sx + 1.9, sx + 4.2
+        gate_track = m_t if bit == 3 else m_o
+
+        # SWITCHES
+        pull = c.mos(sx + 2.6, n_y, 0.42, 0.15, gate="top")
+        passing = c.mos(sx + 2.5, p_y, 0.42, 0.35, gate="bottom", implant="p", lvt=True)
+        c.drop(pull["gate"], pull["gate_edge"] - 0.1, gate_track)
+        c.drop(passing["gate"], passing["gate_edge"] + 0.1, gate_track)
+        c.drop(pull["source"], pull["strap"][0] + 0.1, l_vss)
+        c.drop(pull["drain"], pull["strap"][0] + 0.1, l_c)
+        c.drop(passing["source"], passing["strap"][1] - 0.1, u_vcas)
+        c.drop(passing["drain"], passing["strap"][1] - 0.1, u_c)
+        c.track(l_c, pull["drain"], c_riser)
+        c.track(u_c, passing["drain"], c_riser)
+        c.via1(c_riser, l_c)
+        c.via1(c_riser, u_c)
+
+        # INPUT
+        c.vertical(t_riser, m_t, PIN_Y + 0.3)
+        c.box(MET1, t_riser - 0.25, PIN_Y - 0.4, t_riser + 0.25, PIN_Y + 0.3)
+        c.pin(f"tc{channel}_{bit}", 1, t_riser, PIN_Y)
+        c.via1(t_riser, m_t)
+        if bit == 3:
+            c.track(m_t, t_riser, passing["gate"])
+            continue
+
+        # INVERTER
+        # Bits 0 to 2 switch off on a low tc, so their switches take the inverse.
+        inv_n = c.mos(sx + 0.6, n_y, 0.42, 0.15, gate="top")
+        inv_p = c.mos(sx + 0.6, p_y, 0.84, 0.15, gate="bottom", implant="p")
+        c.drop(inv_n["gate"], inv_n["gate_edge"] - 0.1, m_t)
+        c.drop(inv_p["gate"], inv_p["gate_edge"] + 0.1, m_t)
+        c.track(m_t, t_riser, inv_n["gate"])
+        c.vertical(inv_n["source"], SWITCH_Y - 0.7, inv_n["strap"][0] + 0.1)
+        c.via1(inv_n["source"], l_vss)
+        c.mcon(inv_n["source"], SWITCH_Y - 0.7)
+        c.drop(inv_n["drain"], inv_n["strap"][0] + 0.1, l_o)
+        c.vertical(inv_p["source"], inv_p["strap"][1] - 0.1, ntap)
+        c.via1(inv_p["source"], u_vdd)
+        c.mcon(inv_p["source"], ntap)
+        c.drop(inv_p["drain"], inv_p["strap"][1] - 0.1, u_o)
+        c.vertical(o_riser, l_o, u_o)
+        for y in (l_o, m_o, u_o):
+            c.via1(o_riser, y)
+        c.track(l_o, inv_n["drain"], o_riser)
+        c.track(u_o, inv_p["drain"], o_riser)
+        c.track(m_o, o_riser, passing["gate"])
+
+    # VCAS FROM BELOW
+    c.vertical(gx + VCAS_X, VCAS_Y, u_vcas)
+    c.via1(gx + VCAS_X, VCAS_Y)
+    c.via1(gx + VCAS_X, u_vcas)
+    return u_vcas, u_vdd, l_vss
+
+
+def group_start(wanted, forbidden):
+    """First x at or after wanted where no cascode source drop meets a lane."""
+    offsets = [0.145] + [SLICE_X0 + SLICE * bit + 4.2 - CASCODE[str(bit)][1] / 2 - 0.145 for bit in range(4)]
+    x = wanted
+    while any(lo <= x + offset <= hi for offset in offsets for lo, hi in forbidden):
+        x += 0.05
+    return round(x, 3)
+
+
+def draw_cascodes(canvas, lanes):
+    c = canvas
+    forbidden = [(x - 0.6, x + 0.6) for column_lanes in lanes.values() if column_lanes
+                 for x in column_lanes.values()]
+
+    # CASCODE ROW TIE
+    # A substrate tie under the row keeps the cascodes and switches within reach of one.
+    row_right = len(FLOORPLAN) * PITCH
+    c.tap(-1.4, CASCODE_TAP - 0.2, row_right, CASCODE_TAP + 0.2, strap=False)
+    c.mcon(-1.2, CASCODE_TAP)
+
+    groups = {}
+    wanted = 2.0
+    for unit in UNITS:
+        gx = group_start(wanted, forbidden)
+        groups[unit] = gx
+        wanted = gx + OUT_X + 1.5 + (CLAMP_W if unit.startswith("S") else 0.0)
+
+    switch_tracks = None
+    for unit_index, unit in enumerate(UNITS):
+        gx = groups[unit]
+        devices = draw_cascode_group(c, unit, gx)
+
+        # SOURCES
+        for finger, device in devices.items():
+            c.drop(device["source"], device["strap"][0] + 0.1, x_track(unit_index, finger))
+        for finger, device in devices.items():
+            ends = [device["source"]] + [lanes[index][finger] for index in lanes
+                                         if lanes[index] and FLOORPLAN[index] == unit]
+            c.track(x_track(unit_index, finger), min(ends), max(ends))
+
+        # SWITCHES AND OUTPUT
+        if unit.startswith("S"):
+            switch_tracks = draw_switch_cell(c, int(unit[1:]), gx)
+        out_x = gx + OUT_X
+        if unit == "M":
+            c.vertical(out_x, DRAIN_BUS, TOP_ROUTE)
+            c.via1(out_x, DRAIN_BUS)
+            c.via1(out_x, TOP_ROUTE)
+        elif unit != "X0":
+            c.vertical(out_x, DRAIN_BUS, PIN_Y + 0.3)
+            c.via1(out_x, DRAIN_BUS)
+            c.box(MET1, out_x - 0.25, PIN_Y - 0.4, out_x + 0.25, PIN_Y + 0.3)
+            c.pin(DRAIN_NET[unit], 1, out_x, PIN_Y)
+
+    # The two transfer units share one output.
+    c.track(DRAIN_BUS, groups["X0"] + OUT_X, groups["X1"] + 2.0)
+
+    # SHARED TRACKS
+    last = groups[UNITS[-1]] + GROUP_W
+    c.track(VCAS_Y, -4.75, last)
+    c.track(VSS_Y, -1.2, last)
+    c.via1(-1.2, VSS_Y)
+    c.label("vcas", MET2_LABEL, groups[UNITS[0]] + 1.0, VCAS_Y)
+    u_vcas, u_vdd, l_vss = switch_tracks
+    first_switch = groups["S0"] + SLICE_X0 - 0.6
+    c.track(u_vcas, first_switch, last)
+    c.track(l_vss, -1.2, last)
+    c.via1(-1.2, l_vss)
+    c.vertical(-1.2, 0.0, l_vss + 0.2, width=0.6)
+    return groups[UNITS[0]] + OUT_X, u_vdd, first_switch
 
 
 def draw_filter_capacitor(canvas):
@@ -213,7 +512,7 @@ def draw_filter_capacitor(canvas):
         c.box(LI, CF_X + width, line - 0.085, CF_X + width + 0.95, line + 0.085)
         c.mcon(CF_X + width + 0.8, line)
         c.via1(CF_X - 0.1, line)
-    c.box(MET2, CF_X - 0.6, CF_LINES[0] - 0.16, CF_X - 0.1, CF_LINES[1] + 0.16)
+    c.box(MET2, CF_X - 0.6, CF_LINES[0] - 0.16, CF_X - 0.1, T_VGF + 0.2)
     c.via1(CF_X + width - 0.1, CF_LINES[0])
 
     # SUBSTRATE TIES AND VSS
@@ -254,11 +553,11 @@ def draw_bypass(canvas, vgf_head, vgm_head, block_right):
     xpd = c.mos(x0 + 2.2, N_TOP - 1.0, 1.0, 0.5, gate="bottom", implant=None)
     # The switch's vgm and vgf straps part at the diffusion edge, to keep the two lines
     # from running side by side up to the channel.
-    jog = xsn["strap"][1] + 0.15
-    c.box(MET1, vgf_head - 0.115, jog - 0.15, xsn["source"] + 0.115, jog + 0.15)
-    c.box(MET1, xsn["drain"] - 0.115, jog - 0.15, x0 + 1.865, jog + 0.15)
-    c.vertical(vgf_head, jog - 0.15, U_VGF)
-    c.drop(x0 + 1.75, jog - 0.15, U_VGM)
+    jog_y = xsn["strap"][1] + 0.15
+    c.box(MET1, vgf_head - 0.115, jog_y - 0.15, xsn["source"] + 0.115, jog_y + 0.15)
+    c.box(MET1, xsn["drain"] - 0.115, jog_y - 0.15, x0 + 1.865, jog_y + 0.15)
+    c.vertical(vgf_head, jog_y - 0.15, U_VGF)
+    c.drop(x0 + 1.75, jog_y - 0.15, U_VGM)
     c.drop(xpd["source"], xpd["strap"][1] - 0.1, U_VSS)
     c.drop(xpd["drain"], xpd["strap"][1] - 0.1, U_VGM)
     c.drop(xsn["gate"], xsn["gate_edge"] + 0.1, L_BYPASS)
@@ -277,9 +576,9 @@ def draw_bypass(canvas, vgf_head, vgm_head, block_right):
     c.drop(x0 + 9.75, P_TOP + 0.85, U_VDD)
 
     c.drop(xsp["source"], xsp["strap"][1] - 0.1, U_VGF)
-    jog = xsp["strap"][1] + 0.15
-    c.box(MET1, xsp["drain"] - 0.115, jog - 0.15, x0 + 6.315, jog + 0.15)
-    c.drop(x0 + 6.2, jog - 0.15, U_VGM)
+    jog_y = xsp["strap"][1] + 0.15
+    c.box(MET1, xsp["drain"] - 0.115, jog_y - 0.15, x0 + 6.315, jog_y + 0.15)
+    c.drop(x0 + 6.2, jog_y - 0.15, U_VGM)
     c.drop(nor_p["source"], nor_p["strap"][1] - 0.1, U_NOR)
     c.drop(nor_p["drain"], nor_p["strap"][1] - 0.1, U_BYPASSB)
     c.drop(settle_p["source"], settle_p["strap"][1] - 0.1, U_VDD)
@@ -323,7 +622,7 @@ def draw_bypass(canvas, vgf_head, vgm_head, block_right):
     c.track(U_VGF, RF_X - 1.2, xsp["source"])
     c.track(U_VSS, RF_X - 3.0, risers["vss"])
     c.track(U_VGM, x0 + 1.75, block_right)
-    c.track(U_VDD, settle_p["source"], out_p["source"])
+    c.track(U_VDD, settle_p["source"], block_right + 2.0)
     c.track(U_BYPASS, out_p["drain"], risers["bypass"])
     c.track(U_BYPASSB, nor_p["drain"], risers["bypassb"])
     c.track(U_ENB, en_p["drain"], risers["enb"])
@@ -397,22 +696,27 @@ def draw_cascode_bias(canvas):
     c.box(MET1, -22.2, 52.85, -13.935, 53.15)
 
     # VCAS
-    c.drop(rc_x[-1] + rc_w / 2, RES_BODY + rc_l + 1.0, VCAS_Y)
-    holder = c.mos(-13.29, 74.0, 10.0, 20.0, gate="bottom")
-    c.drop(holder["gate"], holder["gate_edge"] + 0.1, VCAS_Y)
-    top_rail = 85.4
+    # vcas climbs in met2 beside the array to the cascode row.
+    vcas_x = rc_x[-1] + rc_w / 2
+    c.via1(vcas_x, RES_BODY + rc_l + 1.0)
+    c.box(MET2, vcas_x - 0.2, RES_BODY + rc_l + 1.0, vcas_x + 0.2, VCAS_Y)
+    holder = c.mos(-22.3, 67.0, 10.0, 20.0, gate="top")
+    c.drop(holder["gate"], holder["gate_edge"] - 0.1, 78.2)
+    c.track(78.2, holder["gate"], vcas_x)
+    rail = 65.6
     for x in (holder["source"], holder["drain"]):
-        c.vertical(x, holder["strap"][0] + 0.1, top_rail)
-    c.box(MET1, -22.5, top_rail - 0.5, holder["drain"] + 0.3, top_rail + 0.5)
-    c.tap(-21.5, top_rail - 0.25, holder["drain"] - 0.5, top_rail + 0.25)
+        c.vertical(x, rail, holder["strap"][1] - 0.1)
+    c.box(MET1, -22.5, rail - 0.5, -1.5, rail + 0.5)
+    c.tap(-21.5, rail - 0.25, -2.5, rail + 0.25)
 
     # OUTER VSS SPINE
-    c.vertical(-22.2, 0.0, top_rail + 0.5, width=0.6)
+    c.vertical(-22.2, 0.0, rail + 0.5, width=0.6)
 
 
 def build(path):
     canvas = Canvas("fq_array")
-    master_drain = draw_array(canvas)
+    lanes = draw_columns(canvas)
+    master_drain, u_vdd, first_switch = draw_cascodes(canvas, lanes)
     draw_filter_capacitor(canvas)
     vgf_head, vgm_head, rf_right = draw_filter_resistor(canvas)
     block_right = rf_right + 1.2
@@ -420,9 +724,19 @@ def build(path):
     draw_cascode_bias(canvas)
 
     # VGM ROUTE OVER C_F
+    array_right = len(FLOORPLAN) * PITCH
+    riser = array_right + 0.5
+    canvas.via1(riser, T_VGM)
+    canvas.drop(riser, T_VGM, TOP_ROUTE)
     canvas.drop(block_right, U_VGM, TOP_ROUTE)
     canvas.via1(block_right, U_VGM)
     canvas.track(TOP_ROUTE, master_drain, block_right)
+
+    # VDD TO THE SWITCH CELLS
+    canvas.track(u_vdd, first_switch, block_right + 2.0)
+    canvas.vertical(block_right + 2.0, U_VDD, u_vdd)
+    canvas.via1(block_right + 2.0, U_VDD)
+    canvas.via1(block_right + 2.0, u_vdd)
 
     # IIN PIN
     # The met1 piece between the pin and vgm carries the resistor marker, so that the pin and

@@ -1,48 +1,121 @@
 * UNIT CELL
-* Master, test unit and sinks all use this cell. Each finger and each resistor strip is its own
-* instance, as drawn, so that mismatch is drawn per device and the fingers can sit about the
-* common centroid.
-.subckt fq_array_unit d g cas vss
-XMC d cas x vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 13 at 20 uA (table, L = 1), narrow for a small out capacitance at 40 MHz
-XMB0 x g s0 vss sky130_fd_pr__nfet_01v8 w=15.5 l=6.5 ad=4.5 as=4.5 pd=31.58 ps=31.58 ; gm/ID 10 at 10 uA (table, between L = 4 and 8), 100 um2 a finger for matching
-XMB1 x g s1 vss sky130_fd_pr__nfet_01v8 w=15.5 l=6.5 ad=4.5 as=4.5 pd=31.58 ps=31.58 ; second finger of the same
-* Each finger's source resistor is three strips in series, joined by li at alternate ends.
-* W = 2.3 (from 2.2) keeps the unit's resistor area above 300 um2 in three strips of equal
-* length: 155 um2 a finger, 310 um2 a unit.
-XRS0A s0 s0a vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; 3.35 kOhm a strip, 10.05 kOhm a finger, 0.1 V at 10 uA so gm Rs is near 1
-XRS0B s0a s0b vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as XRS0A
-XRS0C s0b vss vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as XRS0A
-XRS1A s1 s1a vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; second finger, as XRS0A
-XRS1B s1a s1b vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as XRS0A
-XRS1C s1b vss vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as XRS0A
+* Master, test unit, transfer units and sinks all use this cell. Every bottom half and every
+* source resistor is its own instance, as drawn, so that mismatch is drawn per device. c3..c0
+* are the trim fingers' cascode gates, on vcas for a finger that is on and on vss for one that
+* is off.
+* The finger resistors are strips of w = 0.5 and l = 73.7 (50 kOhm), one, two, four and eight
+* of them, each finger half drawn as one serpentine. Their l is Magic's, which counts a bend as
+* one strip pitch (0.98 um). A bend roughly makes up for the head that a longer serpentine
+* lacks, so the halves come within 0.15% of 1 : 2 : 4 : 8 in the kit's model.
+* The finger halves are wider than a quarter, eighth and sixteenth of a base half. The kit's
+* narrow-device bins leave a scaled finger 4 to 10% short of its share, so every finger's width
+* is set by operating points at tt to put its source at the base's 0.1 V. The remaining error
+* between fingers is within 3% at slow and fast.
+.subckt fq_array_unit d g vcas c3 c2 c1 c0 vss
+
+* BASE
+XMC d vcas xb vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 ; 16 uA at the density of the bias replica (0.4 um per uA), gm/ID near 13
+XMB0 xb g sb0 vss sky130_fd_pr__nfet_01v8 w=12.4 l=6.5 ad=3.6 as=3.6 pd=25.38 ps=25.38 ; 8 uA, gm/ID near 10, 80 um2 a half for matching
+XMB1 xb g sb1 vss sky130_fd_pr__nfet_01v8 w=12.4 l=6.5 ad=3.6 as=3.6 pd=25.38 ps=25.38 ; second half, in the mirrored column
+XRB0 sb0 vss vss sky130_fd_pr__res_high_po w=1.95 l=73.7 ; 12.5 kOhm, 0.1 V at 8 uA, so gm Rs is near 1; as long as a finger strip, 144 um2
+XRB1 sb1 vss vss sky130_fd_pr__res_high_po w=1.95 l=73.7 ; as XRB0
+
+* FINGER 3, 4 UA
+XMC3 d c3 x3 vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 ; a quarter of XMC
+XM3A x3 g s3a vss sky130_fd_pr__nfet_01v8 w=3.44 l=6.5 ad=1.0 as=1.0 pd=7.46 ps=7.46 ; 2 uA, widened from a quarter of XMB0 to bring its source to the base's 0.1 V at tt
+XM3B x3 g s3b vss sky130_fd_pr__nfet_01v8 w=3.44 l=6.5 ad=1.0 as=1.0 pd=7.46 ps=7.46 ; as XM3A
+XR3A s3a vss vss sky130_fd_pr__res_high_po w=0.5 l=73.7 ; one strip, 50 kOhm
+XR3B s3b vss vss sky130_fd_pr__res_high_po w=0.5 l=73.7 ; as XR3A
+
+* FINGER 2, 2 UA
+XMC2 d c2 x2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 ; an eighth of XMC
+XM2A x2 g s2a vss sky130_fd_pr__nfet_01v8 w=1.87 l=6.5 ad=0.54 as=0.54 pd=4.32 ps=4.32 ; 1 uA, widened from 1.55 as XM3A
+XM2B x2 g s2b vss sky130_fd_pr__nfet_01v8 w=1.87 l=6.5 ad=0.54 as=0.54 pd=4.32 ps=4.32 ; as XM2A
+XR2A s2a vss vss sky130_fd_pr__res_high_po w=0.5 l=148.38 ; two strips, 100 kOhm
+XR2B s2b vss vss sky130_fd_pr__res_high_po w=0.5 l=148.38 ; as XR2A
+
+* FINGER 1, 1 UA
+XMC1 d c1 x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum width, 5% denser than the base cascode
+XM1A x1 g s1a vss sky130_fd_pr__nfet_01v8 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA, widened from 0.775 as XM3A
+XM1B x1 g s1b vss sky130_fd_pr__nfet_01v8 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XM1A
+XR1A s1a vss vss sky130_fd_pr__res_high_po w=0.5 l=297.74 ; four strips, 200 kOhm
+XR1B s1b vss vss sky130_fd_pr__res_high_po w=0.5 l=297.74 ; as XR1A
+
+* FINGER 0, 0.5 UA
+XMC0 d c0 x0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum width, so twice the length
+XM0A x0 g s0a vss sky130_fd_pr__nfet_01v8 w=0.945 l=13 ad=0.27 as=0.27 pd=2.47 ps=2.47 ; 0.25 uA, twice the length of bit 1 to stay above minimum width, widened from 0.775 as XM3A
+XM0B x0 g s0b vss sky130_fd_pr__nfet_01v8 w=0.945 l=13 ad=0.27 as=0.27 pd=2.47 ps=2.47 ; as XM0A
+XR0A s0a vss vss sky130_fd_pr__res_high_po w=0.5 l=596.46 ; eight strips, 400 kOhm
+XR0B s0b vss vss sky130_fd_pr__res_high_po w=0.5 l=596.46 ; as XR0A
 .ends fq_array_unit
 
 * END DUMMY
-* One bottom finger and its three resistor strips at each end of the finger row, all on vss.
+* A base half and its strip at each end of the finger row, all on vss.
 .subckt fq_array_dummy vss
-XMB vss vss vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=6.5 ad=4.5 as=4.5 pd=31.58 ps=31.58 ; as a unit finger
-XRA vss ra vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as a unit strip
-XRB ra rb vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as a unit strip
-XRC rb vss vss sky130_fd_pr__res_high_po w=2.3 l=22.5 ; as a unit strip
+XMB vss vss vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=6.5 ad=3.6 as=3.6 pd=25.38 ps=25.38 ; as a base half
+XRB vss vss vss sky130_fd_pr__res_high_po w=1.95 l=73.7 ; as a base strip
 .ends fq_array_dummy
 
-.subckt fq_array vdd vss en settle iin icas out0 out1 out2 out3 out4 out5 out6 out7 tout
+* CHANNEL TRIM SWITCHES
+* Channel fingers follow n = tc XOR 1000. A finger's off signal is tc3 for bit 3 and the
+* inverse of tc for bits 0 to 2. Off, a finger's cascode gate is pulled to vss, on, it is
+* passed vcas by a low-threshold PMOS, which keeps 0.3 V of overdrive at slow. No current flows
+* in these but gate charge.
+.subckt fq_array_switch vdd vss vcas t0 t1 t2 t3 c0 c1 c2 c3
+
+* INVERTERS
+XI0P o0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum inverter
+XI0N o0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter
+XI1P o1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum inverter
+XI1N o1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter
+XI2P o2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum inverter
+XI2N o2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter
+
+* GATE SWITCHES
+XP0 c0 o0 vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum low-threshold device
+XN0 c0 o0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XP1 c1 o1 vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum low-threshold device
+XN1 c1 o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XP2 c2 o2 vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum low-threshold device
+XN2 c2 o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XP3 c3 t3 vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum low-threshold device
+XN3 c3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+.ends fq_array_switch
+
+.subckt fq_array vdd vss en settle iin icas out0 out1 out2 out3 out4 out5 out6 out7 tout xfer
++ tc0_0 tc0_1 tc0_2 tc0_3 tc1_0 tc1_1 tc1_2 tc1_3 tc2_0 tc2_1 tc2_2 tc2_3 tc3_0 tc3_1 tc3_2 tc3_3
++ tc4_0 tc4_1 tc4_2 tc4_3 tc5_0 tc5_1 tc5_2 tc5_3 tc6_0 tc6_1 tc6_2 tc6_3 tc7_0 tc7_1 tc7_2 tc7_3
 
 * MASTER
 RIN iin vgm sky130_fd_pr__res_generic_m1 w=0.5 l=3 ; the drawn met1 piece from the iin pin, marked as a resistor so that vgm keeps its own name
-* Wide-swing connection: the bottom gates sit on the cascode drain, node vgm.
-XUM vgm vgm vcas vss fq_array_unit
+* Wide-swing connection: the bottom gates sit on the cascode drain, node vgm. The master, test
+* and transfer units hold their fingers at n = 8, the base and the 4 uA finger.
+XUM vgm vgm vcas vcas vss vss vss vss fq_array_unit
 
-* SINKS AND TEST UNIT
-XU0 out0 vgf vcas vss fq_array_unit
-XU1 out1 vgf vcas vss fq_array_unit
-XU2 out2 vgf vcas vss fq_array_unit
-XU3 out3 vgf vcas vss fq_array_unit
-XU4 out4 vgf vcas vss fq_array_unit
-XU5 out5 vgf vcas vss fq_array_unit
-XU6 out6 vgf vcas vss fq_array_unit
-XU7 out7 vgf vcas vss fq_array_unit
-XUT tout vgf vcas vss fq_array_unit
+* TEST AND TRANSFER UNITS
+XUT tout vgf vcas vcas vss vss vss vss fq_array_unit
+XUX0 xfer vgf vcas vcas vss vss vss vss fq_array_unit
+XUX1 xfer vgf vcas vcas vss vss vss vss fq_array_unit
+
+* SINKS
+XU0 out0 vgf vcas g0_3 g0_2 g0_1 g0_0 vss fq_array_unit
+XU1 out1 vgf vcas g1_3 g1_2 g1_1 g1_0 vss fq_array_unit
+XU2 out2 vgf vcas g2_3 g2_2 g2_1 g2_0 vss fq_array_unit
+XU3 out3 vgf vcas g3_3 g3_2 g3_1 g3_0 vss fq_array_unit
+XU4 out4 vgf vcas g4_3 g4_2 g4_1 g4_0 vss fq_array_unit
+XU5 out5 vgf vcas g5_3 g5_2 g5_1 g5_0 vss fq_array_unit
+XU6 out6 vgf vcas g6_3 g6_2 g6_1 g6_0 vss fq_array_unit
+XU7 out7 vgf vcas g7_3 g7_2 g7_1 g7_0 vss fq_array_unit
+
+* CHANNEL TRIM SWITCHES
+XT0 vdd vss vcas tc0_0 tc0_1 tc0_2 tc0_3 g0_0 g0_1 g0_2 g0_3 fq_array_switch
+XT1 vdd vss vcas tc1_0 tc1_1 tc1_2 tc1_3 g1_0 g1_1 g1_2 g1_3 fq_array_switch
+XT2 vdd vss vcas tc2_0 tc2_1 tc2_2 tc2_3 g2_0 g2_1 g2_2 g2_3 fq_array_switch
+XT3 vdd vss vcas tc3_0 tc3_1 tc3_2 tc3_3 g3_0 g3_1 g3_2 g3_3 fq_array_switch
+XT4 vdd vss vcas tc4_0 tc4_1 tc4_2 tc4_3 g4_0 g4_1 g4_2 g4_3 fq_array_switch
+XT5 vdd vss vcas tc5_0 tc5_1 tc5_2 tc5_3 g5_0 g5_1 g5_2 g5_3 fq_array_switch
+XT6 vdd vss vcas tc6_0 tc6_1 tc6_2 tc6_3 g6_0 g6_1 g6_2 g6_3 fq_array_switch
+XT7 vdd vss vcas tc7_0 tc7_1 tc7_2 tc7_3 g7_0 g7_1 g7_2 g7_3 fq_array_switch
 
 * DUMMIES
 XDL vss fq_array_dummy
@@ -95,10 +168,10 @@ XLBN bypass bypassb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XPD vgm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges 41 pF in well under 1 us, leaks 5 pA into vgm at 85 C
 
 * CASCODE BIAS
-* A quarter-scale replica of a cascode at equal current density, with R_b in place of the bottom
-* stack, so the cascode sources sit near icas x R_b. icas is lowest at slow, where the outputs
-* also sit lowest, so the cascodes keep their headroom there.
-XMCR icas icas ncs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; W/4 of XMC at 5 uA, same body bias as the cascodes
+* A replica of a base cascode at equal current density, with R_b in place of the bottom stack,
+* so the cascode sources sit near icas x R_b. icas is lowest at slow, where the outputs also
+* sit lowest, so the cascodes keep their headroom there.
+XMCR icas icas ncs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.4 um per uA like XMC, same body bias as the cascodes
 * R_b and R_c are drawn as straight strips in series.
 XRB1 ncs nb1 vss sky130_fd_pr__res_high_po w=1 l=43 ; R_b, five strips of 14.3 kOhm for 72 kOhm, 0.36 V at 5 uA
 XRB2 nb1 nb2 vss sky130_fd_pr__res_high_po w=1 l=43 ; as XRB1

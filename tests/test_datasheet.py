@@ -60,7 +60,7 @@ def test_project_configurations_read():
     assert set(whole["corners"]) == {"tt", "slow", "fast"}
     assert {"trim", "noise", "settle_tmode_exit"} <= {row["name"] for row in whole["rows"]}
     assert whole["layouts"] == {"fq_array", "fq_dac", "fq_core", "fq_comparator"}
-    assert [row["name"] for row in array["rows"]] == ["array_noise"]
+    assert [row["name"] for row in array["rows"]] == ["array_noise", "chtrim_dnl", "chtrim_inl"]
     assert array["layouts"] == {"fq_array"}
 
 

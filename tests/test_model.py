@@ -168,6 +168,32 @@ def test_unit_adds_its_fingers_at_the_drain():
     assert unit.transconductance == pytest.approx(200e-6)
 
 
+def test_legs_add_their_noise_and_their_transconductance():
+    # a base leg and a finger a quarter of its size: own noise adds in power, the gate and
+    # bias lines reach both in phase
+    thermal = np.full(GRID.size, FOUR_KT * 2.3 * 200e-6)
+    flicker = 1e-20 / GRID
+    cascode = noise.Device(gm=1e-3, gmb=0.0, gds=1e-12, current=16e-6)
+    base = noise.Unit(GRID, [noise.Finger(bottom_device(gds=1e-12), 5e3, thermal, flicker)],
+                      cascode, np.full(GRID.size, 1e-23), 27)
+    small = noise.Device(gm=50e-6, gmb=0.0, gds=1e-12, current=4e-6)
+    finger_cascode = noise.Device(gm=0.25e-3, gmb=0.0, gds=1e-12, current=4e-6)
+    finger = noise.Unit(GRID, [noise.Finger(small, 20e3, thermal / 4, flicker / 4)],
+                        finger_cascode, np.full(GRID.size, 1e-24), 27)
+    legs = noise.Legs([base, finger])
+    for name in base.spectra:
+        assert legs.spectra[name] == pytest.approx(base.spectra[name] + finger.spectra[name])
+    assert legs.density == pytest.approx(base.density + finger.density)
+    assert legs.transconductance == pytest.approx(base.transconductance
+                                                  + finger.transconductance)
+    coherent = (np.sqrt(base.gate_to_drain()) + np.sqrt(finger.gate_to_drain())) ** 2
+    assert legs.gate_to_drain() == pytest.approx(coherent)
+    assert np.all(legs.gate_to_drain() > base.gate_to_drain() + finger.gate_to_drain())
+    assert legs.fingers is base.fingers and legs.cascode is base.cascode
+    with pytest.raises(noise.SpectrumError):
+        noise.Legs([])
+
+
 def test_cascode_noise_falls_with_the_stack_impedance():
     cascode = noise.Device(gm=300e-6, gmb=50e-6, gds=10e-6, current=20e-6)
     assert noise.cascode_to_drain(cascode, 1e6) == pytest.approx(1 / 361 ** 2)
@@ -376,20 +402,43 @@ def test_sample_header_without_its_lines_fails(header):
 
 def test_units_and_bias_line_from_a_flat_array():
     devices = bench.subckt_devices((CASES / "model_array.spice").read_text(), "fq_array")
-    unit = bench.unit_devices(devices, "out0")
-    assert unit == {"bottom": ["x2", "x3"], "resistors": ["x4", "x5", "x6"], "cascode": ["x1"]}
-    master = bench.unit_devices(devices, "vgm")
-    assert master == {"bottom": ["x8"], "resistors": ["x9"], "cascode": ["x7"]}
+    legs = bench.unit_legs(devices, "out0")
+    assert legs == [
+        {"cascode": "x1", "inner": "xu0_x", "bottom": ["x2", "x3"], "resistors": ["x4", "x5", "x6"]},
+        {"cascode": "x17", "inner": "xu0_f3", "bottom": ["x18"], "resistors": ["x19"]},
+    ]
+    master = bench.unit_legs(devices, "vgm")
+    assert [leg["cascode"] for leg in master] == ["x20", "x7"]
     layout = bench.array_map(devices, ("out0", "vgm"))
-    assert layout["units"]["out0"] == {"cascode": "x1",
-                                       "fingers": [("x2", ["x4", "x5"]), ("x3", ["x6"])]}
-    assert layout["units"]["vgm"] == {"cascode": "x7", "fingers": [("x8", ["x9"])]}
+    assert layout["units"]["out0"] == [
+        {"cascode": "x1", "fingers": [("x2", ["x4", "x5"]), ("x3", ["x6"])]},
+        {"cascode": "x17", "fingers": [("x18", ["x19"])]},
+    ]
+    assert layout["units"]["vgm"] == [{"cascode": "x20", "fingers": [("x21", ["x22"])]},
+                                      {"cascode": "x7", "fingers": [("x8", ["x9"])]}]
     assert layout["replica"] == "x10"
     assert layout["bias_resistors"] == ["x11"]
     assert layout["line_resistors"] == ["x12", "x13"]
-    assert layout["line_gates"] == ["x1", "x14", "x7"]
-    assert layout["filter_gates"] == ["x16", "x2", "x3"]
+    assert layout["line_gates"] == ["x1", "x14", "x23", "x7"]
+    assert layout["filter_gates"] == ["x16", "x18", "x2", "x3"]
     assert layout["nodes"]["x10"] == ["icas", "icas", "ncs", "vss"]
+
+
+def test_conducting_legs_drop_an_off_finger_and_put_the_largest_first():
+    layout = {"units": {"vgm": [{"cascode": "x20", "fingers": []},
+                                {"cascode": "x7", "fingers": []},
+                                {"cascode": "x30", "fingers": []}]}, "replica": "x10"}
+    point = {"id_x20": 3e-12, "id_x7": 16e-6, "id_x30": -4e-6}
+    kept = bench.conducting_legs(layout, point)
+    assert [leg["cascode"] for leg in kept["units"]["vgm"]] == ["x7", "x30"]
+    assert kept["replica"] == "x10"
+    point = {"id_x20": 3e-12, "id_x7": 4e-6, "id_x30": 16e-6}
+    kept = bench.conducting_legs(layout, point)
+    assert [leg["cascode"] for leg in kept["units"]["vgm"]] == ["x30", "x7"]
+    with pytest.raises(fqbench.BenchError):
+        bench.conducting_legs(layout, {"id_x20": 0.0, "id_x7": 0.0, "id_x30": 0.0})
+    with pytest.raises(fqbench.BenchError):
+        bench.conducting_legs(layout, {"id_x20": 1e-12, "id_x7": 16e-6})
 
 
 def test_resistor_chain_that_branches_fails():
@@ -430,7 +479,10 @@ def test_deck_placeholders_are_filled_or_fail(monkeypatch):
 def test_unit_without_a_cascode_fails():
     devices = bench.subckt_devices((CASES / "model_array.spice").read_text(), "fq_array")
     with pytest.raises(fqbench.BenchError):
-        bench.unit_devices(devices, "out1")
+        bench.unit_legs(devices, "out1")
+    del devices["x19"]
+    with pytest.raises(fqbench.BenchError):
+        bench.unit_legs(devices, "out0")
 
 
 def test_device_spectra_keep_totals_and_skip_parts():

@@ -3,7 +3,15 @@
 + icas_dac icas_array tout tin out0 out1 out2 out3 out4 out5 out6 out7
 Xcore vdd vss en vbp vbpc fq_core
 Xdac vdd vss vbp vbpc d0 d1 d2 d3 d4 d5 dn0 dn1 dn2 dn3 dn4 dn5 rnd rndn im_dac icas_dac fq_dac
-Xarray vdd vss en settle im_array icas_array out0 out1 out2 out3 out4 out5 out6 out7 tout fq_array
+Xarray vdd vss en settle im_array icas_array out0 out1 out2 out3 out4 out5 out6 out7 tout xfer
++ tc0_0 tc0_1 tc0_2 tc0_3 tc1_0 tc1_1 tc1_2 tc1_3 tc2_0 tc2_1 tc2_2 tc2_3 tc3_0 tc3_1 tc3_2 tc3_3
++ tc4_0 tc4_1 tc4_2 tc4_3 tc5_0 tc5_1 tc5_2 tc5_3 tc6_0 tc6_1 tc6_2 tc6_3 tc7_0 tc7_1 tc7_2 tc7_3
++ fq_array
+Xword vdd vss
++ tc0_0 tc0_1 tc0_2 tc0_3 tc1_0 tc1_1 tc1_2 tc1_3 tc2_0 tc2_1 tc2_2 tc2_3 tc3_0 tc3_1 tc3_2 tc3_3
++ tc4_0 tc4_1 tc4_2 tc4_3 tc5_0 tc5_1 tc5_2 tc5_3 tc6_0 tc6_1 tc6_2 tc6_3 tc7_0 tc7_1 tc7_2 tc7_3
++ fq_tc_word
+Xpark xfer vdd fq_park
 Xcmp vdd vss tmode vbp vbpc tin pad cmp fq_comparator
 
 * ESTIMATED WIRE LOADS

@@ -5,6 +5,10 @@
 .include $ROOT/benches/model/blocks_fixture.spice
 .param code = $CODE
 
+* Every analysis here is an operating point or a .dc, which KLU solves several times faster
+* than the default solver. These decks run no .noise, which KLU breaks.
+.options klu
+
 .control
 set num_threads=1
 setcs sourcepath = ( $sourcepath $ROOT )

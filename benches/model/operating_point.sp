@@ -33,6 +33,10 @@ Xrf_copy rf_a rf_b 0 fq_rf_copy
 Vrf_a rf_a 0 0.9
 Vrf_b rf_b 0 0.89
 
+* Every analysis here is an operating point or a .dc, which KLU solves several times faster
+* than the default solver. These decks run no .noise, which KLU breaks.
+.options klu
+
 .control
 set num_threads=1
 set transistors = ( $TRANSISTORS )

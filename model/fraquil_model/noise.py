@@ -266,6 +266,41 @@ class Unit:
         return np.sum(list(self.spectra.values()), axis=0)
 
 
+class Legs:
+    """Units that share one drain: a base and its trim fingers, each with its own cascode.
+
+    Their own noise sources are independent, so their densities add. The gate line and
+    the cascode bias line drive every leg at once, so their transfers add in amplitude.
+    The first leg, the largest, stands for the unit in the printed operating point.
+    """
+
+    def __init__(self, legs):
+        if not legs:
+            raise SpectrumError("a unit without legs")
+        self.legs = list(legs)
+        first = self.legs[0]
+        for leg in self.legs[1:]:
+            if leg.frequency.shape != first.frequency.shape or np.any(
+                    leg.frequency != first.frequency):
+                raise SpectrumError("legs on different frequency grids")
+        self.frequency = first.frequency
+        self.fingers = first.fingers
+        self.cascode = first.cascode
+        self.spectra = {name: sum(leg.spectra[name] for leg in self.legs)
+                        for name in first.spectra}
+
+    @property
+    def transconductance(self):
+        return sum(leg.transconductance for leg in self.legs)
+
+    def gate_to_drain(self):
+        return sum(np.sqrt(leg.gate_to_drain()) for leg in self.legs) ** 2
+
+    @property
+    def density(self):
+        return np.sum(list(self.spectra.values()), axis=0)
+
+
 # CASCODE BIAS LINE
 def bias_line_density(frequency, replica, replica_density, feed_density, bias_resistance,
                       line_resistance, line_capacitance, temperature_c):
