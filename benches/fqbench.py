@@ -26,6 +26,24 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def trim_word():
+    """The channels' trim word tc (0 to 15) from SIGNOFF_TC, 0000 when the row sets none."""
+    text = os.environ.get("SIGNOFF_TC", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TC is {text!r}, not a number") from None
+    if value != int(value) or not 0 <= value <= 15:
+        raise BenchError(f"SIGNOFF_TC is {text}, not a word of 0 to 15")
+    return int(value)
+
+
+def word_target_ua(tc, target_ua=TARGET_UA):
+    """A channel's nominal current at word tc, in two's complement: 16 uA at 1000, 23.5 uA at 0111."""
+    signed = tc - 16 if tc >= 8 else tc
+    return target_ua * (1 + 0.025 * signed)
+
+
 def expand(text):
     """Put the project's and the kit's paths into a netlist."""
     pdk_root = os.environ.get("PDK_ROOT")
@@ -161,6 +179,10 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {fixture}",
         "",
+        "* KLU shortens the search's transient by about a quarter. The deck runs no .noise,",
+        "* which KLU breaks.",
+        ".options klu",
+        "",
         "* SUPPLIES",
         f"Vsup vdd 0 {pwl(supply_points)}",
         f"Vload vload 0 {pwl(supply_points)}",
@@ -199,7 +221,15 @@ def search_deck(env, fixture, search_vdd, supplies=(), stop_us=None, temp=None):
         "",
         "Xtop vdd 0 en settle tmode tclk trst_n code_in0 code_in1 code_in2 code_in3 code_in4 code_in5",
         "+ code_out0 code_out1 code_out2 code_out3 code_out4 code_out5 done valid pad",
-        "+ out0 out1 out2 out3 out4 out5 out6 out7 fraquil",
+        "+ out0 out1 out2 out3 out4 out5 out6 out7",
+        "+ tc0_0 tc0_1 tc0_2 tc0_3 tc1_0 tc1_1 tc1_2 tc1_3 tc2_0 tc2_1 tc2_2 tc2_3 tc3_0 tc3_1 tc3_2 tc3_3",
+        "+ tc4_0 tc4_1 tc4_2 tc4_3 tc5_0 tc5_1 tc5_2 tc5_3 tc6_0 tc6_1 tc6_2 tc6_3 tc7_0 tc7_1 tc7_2 tc7_3",
+        "+ fraquil",
+        "* every channel at tc = 0000, the master's own fingers",
+        "Xword vdd 0",
+        "+ tc0_0 tc0_1 tc0_2 tc0_3 tc1_0 tc1_1 tc1_2 tc1_3 tc2_0 tc2_1 tc2_2 tc2_3 tc3_0 tc3_1 tc3_2 tc3_3",
+        "+ tc4_0 tc4_1 tc4_2 tc4_3 tc5_0 tc5_1 tc5_2 tc5_3 tc6_0 tc6_1 tc6_2 tc6_3 tc7_0 tc7_1 tc7_2 tc7_3",
+        "+ fq_tc_word",
         "Xdone_load done 0 0 vdd vdd done_b sky130_fd_sc_hd__inv_1",
         "Xvalid_load valid 0 0 vdd vdd valid_b sky130_fd_sc_hd__inv_1",
         f".include {expand('$ROOT/benches/channel_loads.spice')}",
@@ -300,22 +330,26 @@ def filter_resistor_copy(segments, start="vgm", end="vgf"):
 RF_PROBE_MV = 100  # across the copy; R_f's voltage coefficient moves it by under 1e-4
 
 
-def noise_deck(env, fixture, code, filter_segments):
-    """Normal mode at a fixed code, then .noise of each output current into its load.
+def noise_deck(env, fixture, code, filter_segments, tc=0):
+    """Normal mode at a fixed code and every channel at word tc, then .noise of each output
+    current into its load.
 
     Each output is run without and then with R_f's thermal noise. The kit's res_xhigh_po
     body makes no noise in ngspice, so a plain resistor of R_f's value, measured on a
     separate copy of its segments at the operating point, is shorted by a 0 V source
     whose current a CCCS copies across R_f. The plain resistor carries no DC current.
+    With tc other than 0000, a first operating point at 0000 gives each output's default
+    current, so that the word can be checked.
     """
     array = "xdut.xbias.xarray"
     lines = [
-        f"* output current noise at code {code}",
+        f"* output current noise at code {code}, tc = {tc}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {fixture}",
         f".include {expand('$ROOT/benches/code_sources.spice')}",
         f".param code = {code}",
+        ".param tc_applied = 0",
         "",
         "* The ac value only names the noise input; the output noise does not depend on it.",
         "Vsup vdd 0 dc {vdd} ac 1",
@@ -328,7 +362,7 @@ def noise_deck(env, fixture, code, filter_segments):
         "Rtmode tmode_src tmode 1k",
         "Rpad pad 0 10Meg",
         "Xdut vdd 0 en settle tmode c0 c1 c2 c3 c4 c5 crnd pad out0 out1 out2 out3 out4 out5 out6 out7",
-        "+ fq_static",
+        "+ fq_static tc={tc_applied}",
         f".include {expand('$ROOT/benches/channel_loads.spice')}",
         "",
         "* Each sense current becomes a voltage of 1 V per ampere for .noise.",
@@ -348,6 +382,13 @@ def noise_deck(env, fixture, code, filter_segments):
         "",
         ".control",
         "set num_threads=1",
+    ]
+    if tc:
+        lines.append("op")
+        for k in OUTPUTS:
+            lines += [f"let ua = -i(vs{k})*1e6", f'echo "i_default_{k} = $&ua"']
+        lines += [f"alterparam tc_applied = {tc}", "reset"]
+    lines += [
         "op",
         f"let level = v({array}.vgm)",
         f"let high = level + {RF_PROBE_MV / 2000}",
@@ -381,6 +422,16 @@ def noise_deck(env, fixture, code, filter_segments):
                   f'echo "noise_{k} = $&na"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def check_word(figures, tc, tolerance=0.0125):
+    """The mean output at word tc against the mean at 0000, within half a step of its nominal ratio."""
+    if not tc:
+        return
+    ratio = sum(output_currents(figures, "normal")) / sum(output_currents(figures, "default"))
+    nominal = word_target_ua(tc) / TARGET_UA
+    if abs(ratio - nominal) > tolerance:
+        raise BenchError(f"tc = {tc} gives {ratio:.4f} of the default current, not {nominal:.4f}")
 
 
 def noise_figures(figures, supply):

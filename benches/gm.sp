@@ -3,6 +3,10 @@
 .include $ROOT/benches/code_sources.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* KLU speeds up the trim and temperature operating points. The deck runs no .noise, which KLU
+* breaks.
+.options klu
+
 Vsup vdd 0 {vdd}
 Vload vload 0 {vdd}
 Ven en_src 0 {vdd}

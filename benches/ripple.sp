@@ -3,6 +3,10 @@
 .include $ROOT/benches/code_sources.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* KLU speeds up the trim's operating points and gives the same .ac result. The deck runs no
+* .noise, which KLU breaks.
+.options klu
+
 * The channel loads share the rippling supply, so each out node moves with it
 * and its own capacitance adds to what the bias generator passes.
 Vsup vdd 0 dc {vdd} ac 0.02

@@ -547,6 +547,72 @@ final comparator with another seed, made while sizing it and not kept, gave a si
 About two thirds of the mean offset at slow (-0.049 of -0.068% at the nominal
 point) is the tester's 10 MOhm at the pad's 0.098 V.
 
+Three-sigma record of the trim fingers
+--------------------------------------
+
+The chtrim rows hold every sink's DNL and INL over the sixteen tc settings on ten
+fixed-seed samples at each corner. ``make sigma-fingers`` runs the array's own
+configuration on its extraction with 50 samples at tt, slow and fast, seed 7::
+
+    signoff sim signoff/fq_array.toml chtrim --corner tt,slow,fast --seed 7 --samples 50 -j 3
+
+The recorded run was made on 2026-12-21 on commit 9323009 (the working tree differed
+only in benches that chtrim does not use), before the output clamps were added, and
+took 12 min 52 s on three cores (36.7 CPU-minutes). The figures are the worst over the
+eight sinks of each sample, in steps of each sink's own endpoint slope.
+
+.. list-table:: 50 samples at each corner, seed 7, extracted array
+   :header-rows: 1
+
+   * - Row, limit
+     - Corner
+     - Mean
+     - Sigma
+     - Mean + 3 sigma
+     - Largest
+   * - chtrim_dnl, 0.5 step
+     - tt
+     - 0.110
+     - 0.009
+     - 0.137
+     - 0.128
+   * -
+     - slow
+     - 0.227
+     - 0.017
+     - 0.276
+     - 0.269
+   * -
+     - fast
+     - 0.154
+     - 0.018
+     - 0.209
+     - 0.204
+   * - chtrim_inl, 1 step
+     - tt
+     - 0.069
+     - 0.006
+     - 0.087
+     - 0.083
+   * -
+     - slow
+     - 0.128
+     - 0.006
+     - 0.147
+     - 0.142
+   * -
+     - fast
+     - 0.084
+     - 0.009
+     - 0.112
+     - 0.105
+
+Most of the DNL is systematic. Without mismatch the worst DNL is 0.083, 0.187 and
+0.111 steps at tt, slow and fast on the schematic, because the fingers' widths were
+set by operating points at tt and the kit's narrow-device bins move differently at
+the other corners. Mismatch spreads the worst DNL with a sigma of 0.009 to 0.018
+steps.
+
 Tester clock sweep
 ------------------
 

@@ -339,3 +339,48 @@ Test-mode exit, valid flag and clock rating
   280 ns while sense swung 0.5 to 1.3 V every 0.75 us. The wider row had lengthened
   stage1's bottom-channel track beside clampg and raised their coupling from 2.4 to
   3.9 fF. vdd now runs between them, and the coupling is 0.37 fF.
+
+Per-channel trim array
+----------------------
+
+- **Scaled fingers fell short of their share.** With the bottom halves scaled in width
+  from a base half (3.1, 1.55 and 0.775 um against 12.4 um), the kit's narrow-device
+  bins left the fingers 4.5 to 10% short, and chtrim's DNL was already 0.40 steps at tt
+  with no mismatch. Each finger's width is now set by operating points at tt so that
+  its source sits at the base's 0.1 V (3.44, 1.87, 1.0 and 0.945 um), and the DNL
+  without mismatch is 0.08 to 0.19 steps over the three corners.
+- **LVS: two extra resistors and a floating net.** The dummy columns first drew a
+  finger strip that the schematic's dummy does not have. The dummies now draw only the
+  base strip.
+- **chtrim judged its samples at tt alone.** A row with samples and no corners list
+  drew its mismatch at the typical corner only. Both chtrim rows now name tt, slow and
+  fast.
+- **chtrim deck errors.** ngspice's compose of a list variable failed, node names built
+  from two variables were not parsed, and quotes in an echo ended up in the figure
+  names. The deck reads lists back with foreach, names its nodes outright and puts the
+  channel index at the end of each figure name.
+- **A run folder rerun by hand disagreed with signoff.** ngspice run directly on a
+  signoff deck gave a DNL of 0.2249 against 0.2298, because signoff's own start-up
+  settings (ngbehavior=hsa) were missing. Figures and timings are taken through
+  ``signoff sim`` only.
+- **The crosstalk bench voided its first run.** Its stop time was a vector made
+  before the transient, which stayed in the operating point's plot, so the measure at
+  the end of the run found nothing. The stop time is now a control variable.
+- **A trim search at the tested word picks the wrong code.** The operating-point
+  search trims the mean of the eight outputs to 20 uA, so a deck that set every
+  channel to 0111 before the search would have found a code about 15% low. The benches
+  search at 0000, as the tester does, then apply the word and check that the mean
+  output sits within half a step of its nominal ratio.
+- **The model read the new array wrong.** Its map of the extracted array expected one
+  cascode and two bottom fingers under each unit's drain, and failed on the master,
+  whose base and 4 uA finger each have a cascode on vcas. A unit is now a set of legs,
+  each a cascode with its bottom devices, and the legs that conduct at the operating
+  point are summed: own noise in power, the gate and bias lines in amplitude. The
+  operating-point deck also printed the transfer units' drain by its inner name,
+  which is a port of the array. The model bench gives 1.75% against the circuit at
+  tt.
+- **KLU is no cure for long transients.** ``.options klu`` halved the model's
+  operating-point decks and cut chtrim's operating points by 13 s a run with the same
+  figures, but the settle deck took 8 min 46 s of CPU with it against 8 min 28 s
+  without, and the trim search 11% less. It stays out of every deck that runs .noise,
+  which KLU breaks.

@@ -307,3 +307,87 @@ def test_noise_figures_missing_or_garbled_fails():
     figures["vgf_normal"] = 0.8420
     with pytest.raises(fqbench.BenchError):
         fqbench.noise_figures(figures, 1.8)
+
+
+# TRIM WORD
+@pytest.mark.parametrize("tc, current", [(0, 20.0), (7, 23.5), (8, 16.0), (15, 19.5)])
+def test_word_target_known_answers(tc, current):
+    assert fqbench.word_target_ua(tc) == pytest.approx(current)
+
+
+def test_trim_word_from_the_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TC", raising=False)
+    assert fqbench.trim_word() == 0
+    monkeypatch.setenv("SIGNOFF_TC", "7.0")
+    assert fqbench.trim_word() == 7
+
+
+@pytest.mark.parametrize("text", ["16", "x", "7.5", "-1"])
+def test_trim_word_out_of_range_or_garbled_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_TC", text)
+    with pytest.raises(fqbench.BenchError):
+        fqbench.trim_word()
+
+
+def word_run(default, normal):
+    figures = {f"i_default_{k}": default for k in range(8)}
+    figures.update({f"i_normal_{k}": normal for k in range(8)})
+    return figures
+
+
+def test_word_check_within_half_a_step_passes():
+    fqbench.check_word(word_run(20.0, 23.5), 7)
+    fqbench.check_word(word_run(20.0, 23.7), 7)
+    fqbench.check_word(word_run(20.0, 15.8), 8)
+
+
+def test_word_check_off_by_more_than_half_a_step_fails():
+    with pytest.raises(fqbench.BenchError):
+        fqbench.check_word(word_run(20.0, 23.8), 7)
+    with pytest.raises(fqbench.BenchError):
+        fqbench.check_word(word_run(20.0, 15.7), 8)
+    with pytest.raises(fqbench.BenchError):
+        fqbench.check_word(word_run(20.0, 20.0), 7)
+
+
+def test_word_check_judges_the_mean_in_either_order():
+    figures = word_run(20.0, 23.5)
+    figures.update({"i_normal_0": 22.5, "i_normal_7": 24.5})
+    fqbench.check_word(figures, 7)
+    figures.update({"i_normal_0": 24.5, "i_normal_7": 22.5})
+    fqbench.check_word(figures, 7)
+    figures.update({"i_normal_0": 25.5, "i_normal_7": 25.5})
+    with pytest.raises(fqbench.BenchError):
+        fqbench.check_word(figures, 7)
+
+
+def test_word_check_at_0000_needs_no_default():
+    fqbench.check_word({}, 0)
+
+
+def test_word_check_missing_default_fails():
+    figures = word_run(20.0, 23.5)
+    del figures["i_default_4"]
+    with pytest.raises(fqbench.BenchError):
+        fqbench.check_word(figures, 7)
+
+
+def test_noise_deck_reads_the_default_before_the_word():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    segments = fqbench.filter_resistor(ARRAY)
+    lines = fqbench.noise_deck(env, "fixture.spice", 28, segments, tc=7).splitlines()
+    default = max(k for k, line in enumerate(lines) if line.startswith('echo "i_default_'))
+    applied = lines.index("alterparam tc_applied = 7")
+    assert default < applied < lines.index("reset", applied) < lines.index("op", applied)
+    assert sum(line.startswith('echo "i_default_') for line in lines) == 8
+    assert "+ fq_static tc={tc_applied}" in lines
+    plain = fqbench.noise_deck(env, "fixture.spice", 28, segments).splitlines()
+    assert not any("i_default_" in line or line.startswith("alterparam") for line in plain)
+
+
+def test_noise_deck_keeps_klu_out():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    deck = fqbench.noise_deck(env, "fixture.spice", 28, fqbench.filter_resistor(ARRAY), tc=7)
+    assert "klu" not in deck.lower()
+    search, _ = fqbench.search_deck(env, "fixture.spice", 1.8)
+    assert ".options klu" in search.splitlines()
