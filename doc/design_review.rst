@@ -394,8 +394,8 @@ RTL, most benches, the model and the sign-off configurations, and ran two decks 
 on the schematic. Separately, with every block extracted, the function deck ran at
 200 kHz at the fourteen crossings, at the slow corner (27 C) with the pad current
 swept across the bit-5 boundary at 100 and 200 kHz, and a deck shorted one output for
-100 us at tt. Four findings remained. R27 belongs to the output clamps, which come
-with the per-channel trim array. The other three are repaired here.
+100 us at tt. Four findings remained. R27 belongs to the output clamps, which came
+with the per-channel trim array. The other three were repaired with the drawn blocks.
 
 .. list-table::
    :header-rows: 1
@@ -432,9 +432,10 @@ with the per-channel trim array. The other three are repaired here.
      - tt, trimmed, out3 shorted to vss for 100 us with settle low: every other
        output reads -2.13% while it is shorted and +0.12% 470 us after. The unit's
        bottom devices leave saturation and their gate charge moves vgf.
-     - Not repaired yet. A clamp on each output, off with under 0.01% leakage in
-       normal operation, is part of the redrawn array for per-channel trim.
-     - None yet. The collapse bench comes with the clamps.
+     - Repaired with the per-channel trim array: a switched clamp on each output
+       (see R30 below).
+     - Rows ``collapse_cut``, ``collapse_short`` and ``clamp_leak`` (collapse
+       bench), below.
    * - R28
      - medium
      - slow corner, 27 C, 1.62 V, pad current 18.1 uA, just under code 32's current:
@@ -474,3 +475,81 @@ vgf's offset from its final value when settle falls. The comparator's threshold
 error and the DAC's DNL have 50-sample records at each corner with a seed other than
 CI's (doc/corners.rst), and the datasheet states their sigma and the trim
 temperature's tolerance.
+
+Review of the per-channel trim and the second bank
+--------------------------------------------------
+
+The extension of the plan (per-channel trim, output clamps, and a PMOS-sourcing bank
+fed by transfer units) was reviewed before design by one reviewer who read the
+specification, the plan and the landed netlists, and ran small decks of the array
+unit, a PMOS source unit and a trim segment at slow and fast. The first version put
+sign-magnitude trim segments at the output pins. Five findings changed it, and R27
+above was folded in. This design builds the sink side: trim fingers inside every
+unit, two transfer units parked on a diode, and a clamp on each output. The PMOS bank
+is later work, so R32 stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 24 34
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R30
+     - high
+     - A clamp at the pin cannot hold a shorted output: with out3 at 0 V the unit
+       still draws 0.235 pC from vgf (slow, unit deck), and every other sink moves
+       about -2.1%. A follower clamp within 150 mV of the range leaks more than 1% of
+       the current, since a MOS device gives 80 to 96 mV a decade.
+     - A switched clamp on each sink output. A small stack holds a reference near
+       vgm/2, a detector with its gate on out trips 35 to 75 mV above it, and an
+       NMOS from vdd then supplies out, which holds near 0.44 V with the unit
+       saturated. Off, the output device's gate sits below out. A first detector
+       gated by vcas leaked 9.3 nA at fast, and one referenced to the cascode bias
+       replica's source moved with the DAC code and the resistor corner. The hard
+       short is reported, not promised.
+     - Row ``collapse_cut`` (max 0.1%): out3's load cut for 100 us and its channel
+       supply rising 20 us after vdd, every other output from 5 us after each edge.
+       Row ``clamp_leak`` (max 0.01%) at every corner. Row ``collapse_short``
+       reports the short. Before the clamps the same bench read 2.13, 2.08 and
+       2.17% for the cut at tt, slow and fast (new array, schematic).
+   * - R31
+     - high
+     - Compliance at slow with a channel trimmed down: a PMOS subtracting segment on
+       out had 0.32 V for its 0.47 V stack at 1.3 V and moved the output 1.24%.
+     - Trim inside the units: every unit is a 16 uA base and fingers of 0.5, 1, 2 and
+       4 uA, each two mirrored halves with its own cascode, switched at the cascode
+       gate, n = tc XOR 1000. The fingers' widths are set by operating points at tt,
+       because the kit's narrow-device bins left scaled fingers 4.5 to 10% short.
+     - Rows ``compliance``, ``compliance_tc_low`` and ``compliance_tc_high``
+       (tc = 0000, 1000, 0111) at slow, and rows ``chtrim_dnl`` and ``chtrim_inl``
+       in the array's configuration. ``make sigma-fingers`` records their 3-sigma
+       figures (doc/corners.rst).
+   * - R32
+     - high
+     - Enable or a 1 us ramp at slow: vgp carries about 40 pF of gates before any
+       C_fp, and one master's gm leaves the sources 9.6% off when settle falls.
+     - Open: the PMOS bank is not built. Its two transfer units sit in the array's
+       common centroid and drive a pfet_01v8_lvt diode in the top level, so vgf
+       carries their gates and their current is in the supply current.
+     - Not covered yet. The settle rows with the transfer units on vgf stand in for
+       the NMOS side.
+   * - R33
+     - medium
+     - CI time: the extension doubles every whole-circuit run, and a chtrim sweep on
+       the whole circuit alone would add about 75 CPU-minutes.
+     - chtrim runs on the drawn array alone, crosstalk and collapse on a static top
+       level (core, DAC, array and drivers, no comparator and no logic). Compliance,
+       idd and noise measure every trim word after one search, compliance sweeps
+       the eight outputs together, and KLU solves every deck that runs no .noise.
+       The 3-sigma finger record is a make target.
+     - The README's per-bench CPU times from the final CI run.
+   * - R34
+     - medium
+     - Subtracting segments circulate their current through the supply: 157.5 uA
+       against the 160 uA limit before any clamp.
+     - Fingers switch off, so the supply current does not depend on tc.
+     - Rows ``supply_current``, ``supply_current_tc_low`` and
+       ``supply_current_tc_high`` at tt.

@@ -384,3 +384,49 @@ Per-channel trim array
   figures, but the settle deck took 8 min 46 s of CPU with it against 8 min 28 s
   without, and the trim search 11% less. It stays out of every deck that runs .noise,
   which KLU breaks.
+
+Output clamps
+-------------
+
+- **A detector gated by vcas leaked.** A clamp whose detector had its gate on the
+  cascode line and its source on out was already partly on at 0.5 V and pushed
+  9.3 nA into the output at fast (W/L 0.42/8), against 2 nA allowed, and a
+  pfet_01v8_lvt output device leaked 49 to 87 nA with its gate at vdd. The detector
+  now senses out at its gate, and the output device is an NMOS from vdd whose gate sits
+  below out while the clamp is off.
+- **The cascode replica's source is no reference.** Referenced to it, the clamp
+  switched on at 0.61 V at fast and 15 us late at slow, because that node sits at
+  0.29 V at slow and 0.44 V at fast as icas follows the DAC code and R_b the resistor
+  corner. A stack of two low-threshold devices now holds the reference near vgm/2,
+  and vgm stays between 0.82 and 0.86 V at every corner.
+- **Ringing in the collapse bench.** With the trapezoidal rule, successive points of a
+  sense source's current alternated by up to 0.3% after the load was cut, more than
+  the row allows. The deck integrates with Gear.
+- **Overshoot against speed.** A capacitor on the detector node stopped 43 to 72 mV of
+  overshoot at tt and fast on the schematic, but the extracted clamp then took 4 to
+  7 us to engage at slow, and the cut read 0.96 to 1.5%. The capacitor was dropped,
+  the detector node kept short, a level-shift diode added and the output device made
+  the shortest gate.
+- **Late channel supply at slow.** The mirror's gate biased about 10 us after
+  power-up, so the clamp engaged only as settle fell, and vgf ended 1.4 mV off vgm.
+  A shorter mirror (L = 0.5 um, four equal fingers) brought it to -0.02 mV.
+- **Unequal mirror fingers.** Fingers of 0.42 and 1.26 um gave 1.15 : 1 instead of
+  3 : 1 in weak inversion. The copies are equal fingers on one diffusion.
+- **A parameter named ln** stopped the deck with an expression error, because ngspice
+  reads it as the logarithm. It was renamed.
+
+Benches and CPU time
+--------------------
+
+- **Compliance cost 27 CPU-minutes for three words.** Each word ran its own search and
+  swept the eight outputs one after another (136 operating points). One run now
+  searches once and, for each word, sweeps the eight outputs together, which in DC
+  gives each output the current it has alone, since they share only gate lines. The
+  figures agree with the one-output sweeps within 3 ppm, and the run at slow takes
+  about 4 minutes instead of 8 to 14 per word.
+- **A message read as a figure.** A word check's message held "tc = 8", and signoff
+  recorded a figure tc. Messages now hold no "name = value".
+- **A copied tree with capitals lost the logic.** ngspice lowercases the d_cosim model
+  line, including its path to the compiled search, so a copy of the project under a
+  folder with capital letters lost its path and the search never ran. The project's
+  path must be in lower case.

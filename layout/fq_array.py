@@ -60,6 +60,9 @@ VCAS_X = GROUP_W             # vcas riser to the switch cell
 # Beside each sink output a strip CLAMP_W wide is kept clear for the output's clamp. Only the
 # vcas, vss and vdd tracks of the cascode and switch rows cross it, in met2.
 CLAMP_W = 16.0
+CLAMP_X = OUT_X + 3.0        # clamp's left edge from the group's left edge
+CLAMP_Y = SWITCH_Y - 0.3     # puts the clamp's vss rail on the switch cells' vss track
+VGM_DROP_X = CLAMP_X - 0.4   # vgm drop from TOP_ROUTE to the clamp
 
 CF_X = len(FLOORPLAN) * PITCH + 3.0
 CF_L, CF_W, CF_SD = 20.0, 17.5, 0.5
@@ -401,6 +404,147 @@ def draw_switch_cell(canvas, channel, gx):
     return u_vcas, u_vdd, l_vss
 
 
+# OUTPUT CLAMP
+# Offsets from the clamp's lower-left corner. The channel between the rows carries the out, vgm
+# and pk tracks and a short det stub over the sensing device and the output device.
+CLAMP_NMOS_Y = 1.3
+CLAMP_PMOS_Y = 6.8
+CLAMP_TRACKS = {"out": 3.3, "vgm": 4.1, "det": 4.9, "pk": 5.7}
+CLAMP_VSS = (0.0, 0.6)         # met1 rail over the substrate tie
+CLAMP_VDD = (7.8, 8.4)         # met1 rail over the well tie
+CLAMP_WIDTH = 12.1
+CLAMP_HEIGHT = 8.9
+CLAMP_STACK_L = 1.8            # reference stack and sensing device
+
+
+def draw_clamp(canvas, x, y):
+    """One output clamp with its lower-left corner at (x, y).
+
+    Returns where the array connects, as (metal level, x, y) for each net: out and vgm at the
+    left ends of their met2 tracks, vdd and vss on the met1 rails along the top and bottom
+    edges, which run the clamp's whole width.
+    """
+    c = canvas
+    track = {net: y + offset for net, offset in CLAMP_TRACKS.items()}
+    n_y, p_y = y + CLAMP_NMOS_Y, y + CLAMP_PMOS_Y
+    ends = {"out": [x + 0.2], "vgm": [x + 0.2], "det": [], "pk": []}
+
+    def up(net, terminal_x, start):
+        c.drop(terminal_x, start, track[net])
+        ends[net].append(terminal_x)
+
+    def down(terminal_x, strap):
+        c.vertical(terminal_x, y + CLAMP_VSS[1] - 0.1, strap[0] + 0.1)
+
+    def rise(terminal_x, strap):
+        c.vertical(terminal_x, strap[1] - 0.1, y + CLAMP_VDD[0] + 0.1)
+
+    # RAILS AND TIES
+    c.box(MET1, x, y + CLAMP_VSS[0], x + CLAMP_WIDTH, y + CLAMP_VSS[1])
+    c.tap(x + 0.3, y + 0.05, x + CLAMP_WIDTH - 0.3, y + 0.55, kind="p")
+    c.box(MET1, x, y + CLAMP_VDD[0], x + CLAMP_WIDTH, y + CLAMP_VDD[1])
+
+    # NMOS ROW
+    # Left to right: the reference stack (upper, lower), the sensing device, the diode that
+    # shares its drain strip, and the output device. The lower stack device and the sensing
+    # device are neighbours of equal size and orientation, since the trip point rests on their
+    # match.
+    step = 2 * 0.29 + CLAMP_STACK_L + 0.5
+    upper = c.mos(x + 0.3, n_y, 0.42, CLAMP_STACK_L, gate="top", implant=None, lvt=True)
+    lower = c.mos(x + 0.3 + step, n_y, 0.42, CLAMP_STACK_L, gate="top", implant=None, lvt=True)
+    sense_x = x + 0.3 + 2 * step
+    sense = c.mos(sense_x, n_y, 0.42, CLAMP_STACK_L, gate="top", implant=None, lvt=True)
+    shifter_x = sense_x + 0.29 + CLAMP_STACK_L
+    shifter = c.mos(shifter_x, n_y, 0.42, 1.0, gate="top", implant=None, lvt=True)
+    switch_x = shifter_x + 2 * 0.29 + 1.0 + 0.5
+    switch = c.mos(switch_x, n_y, 0.42, 0.15, gate="top", implant=None, lvt=True, sd=0.7)
+    c.box(NSDM, x + 0.175, n_y - 0.125, switch_x + 1.675, n_y + 0.545)
+    up("pk", upper["source"], upper["strap"][1] - 0.1)
+    up("vgm", upper["gate"], upper["gate_edge"] - 0.1)
+    down(lower["drain"], lower["strap"])
+    down(sense["source"], sense["strap"])
+    up("out", sense["gate"], sense["gate_edge"] - 0.1)
+    up("out", switch["source"], switch["strap"][1] - 0.1)
+    up("det", switch["gate"], switch["gate_edge"] - 0.1)
+    rise(switch["drain"], switch["strap"])
+
+    # The NMOS diode's gate pad joins its det strip in met1. The strip it shares with the
+    # sensing device needs no wire, and its strap is lengthened to the minimum met1 area.
+    pad_y = shifter["gate_edge"] - 0.145
+    c.box(MET1, shifter["gate"] - 0.115, pad_y - 0.145, shifter["drain"] + 0.115, pad_y + 0.145)
+    c.vertical(shifter["drain"], shifter["strap"][1] - 0.1, pad_y)
+    c.vertical(shifter["source"], shifter["strap"][0], shifter["strap"][0] + 0.4)
+
+    # The stack's middle node joins the upper device's right strip, the lower device's left
+    # strip and its gate pad in met1 at the height of the gate pads.
+    bar_y = lower["gate_edge"] - 0.145
+    c.box(MET1, upper["drain"] - 0.115, bar_y - 0.145, lower["gate"] + 0.115, bar_y + 0.145)
+    for terminal_x in (upper["drain"], lower["source"]):
+        c.vertical(terminal_x, lower["strap"][1] - 0.1, bar_y)
+
+    # PMOS ROW
+    # The mirror diode, then the four copies on one diffusion, which alternate their strips
+    # between vdd and det so that det has two strips. The second det strip sits straight over
+    # the NMOS diode's det strip and joins it in met1, which keeps det short. A poly bar joins
+    # every gate head to the diode's, so that no pk via sits beside a det riser, and the met1
+    # pads over the copies' heads are lengthened to the minimum area.
+    first = shifter["drain"] - 2 * 0.79 - 0.935
+    diode = c.mos(first - 1.38, p_y, 0.42, 0.5, gate="bottom", implant=None)
+    rise(diode["source"], diode["strap"])
+    up("pk", diode["drain"], diode["strap"][0] + 0.1)
+    pad_y = diode["gate_edge"] + 0.145
+    c.box(MET1, diode["gate"] - 0.115, pad_y - 0.145, diode["drain"] + 0.115, pad_y + 0.145)
+    for finger in range(4):
+        copy = c.mos(first + finger * 0.79, p_y, 0.42, 0.5, gate="bottom", implant=None)
+        c.vertical(copy["gate"], copy["gate_edge"] - 0.1, copy["gate_edge"] + 0.29)
+        strips = (copy["source"], copy["drain"]) if finger % 2 == 0 else (copy["drain"], copy["source"])
+        rise(strips[0], copy["strap"])
+        det_x = strips[1]
+        if abs(det_x - shifter["drain"]) < 0.01:
+            c.vertical(det_x, shifter["strap"][1] - 0.1, copy["strap"][0] + 0.1)
+            c.via1(det_x, track["det"])
+            ends["det"].append(det_x)
+        else:
+            up("det", det_x, copy["strap"][0] + 0.1)
+    head_y = p_y - 0.405
+    c.box(POLY, diode["gate"] - 0.25, head_y - 0.08, copy["gate"] + 0.25, head_y + 0.25)
+    c.box(PSDM, first - 1.505, p_y - 0.125, first + 3.575, p_y + 0.545)
+    c.tap(first - 1.38, y + 7.85, first + 3.45, y + 8.35, kind="n")
+    c.box(NWELL, first - 1.8, p_y - 0.6, first + 3.87, y + CLAMP_HEIGHT)
+
+    # TRACKS
+    for net, xs in ends.items():
+        c.track(track[net], min(xs), max(xs))
+    return {"out": (2, x + 0.2, track["out"]), "vgm": (2, x + 0.2, track["vgm"]),
+            "vdd": (1, x + 0.5, y + sum(CLAMP_VDD) / 2), "vss": (1, x + 0.5, y + sum(CLAMP_VSS) / 2)}
+
+
+def place_clamp(canvas, gx, u_vdd):
+    """A sink's clamp in the strip right of its output riser, wired to out, vgm, vdd and vss."""
+    c = canvas
+    x = gx + CLAMP_X
+    ends = draw_clamp(c, x, CLAMP_Y)
+
+    # OUT
+    out_x, out_y = gx + OUT_X, ends["out"][2]
+    c.via1(out_x, out_y)
+    c.track(out_y, out_x, ends["out"][1])
+
+    # VGM
+    # vgm comes down in met1 at the clamp's edge, away from the output riser, and turns in
+    # above the out track, so it crosses no output wire.
+    drop_x, vgm_y = gx + VGM_DROP_X, ends["vgm"][2]
+    c.via1(drop_x, TOP_ROUTE)
+    c.drop(drop_x, TOP_ROUTE, vgm_y)
+    c.track(vgm_y, drop_x, ends["vgm"][1])
+
+    # SUPPLIES
+    for offset in (0.5, CLAMP_WIDTH / 2, CLAMP_WIDTH - 0.5):
+        c.via1(x + offset, SWITCH_Y)
+    vdd_x = x + CLAMP_WIDTH - 0.5
+    c.drop(vdd_x, CLAMP_Y + CLAMP_VDD[1] - 0.1, u_vdd)
+
+
 def group_start(wanted, forbidden):
     """First x at or after wanted where no cascode source drop meets a lane."""
     offsets = [0.145] + [SLICE_X0 + SLICE * bit + 4.2 - CASCODE[str(bit)][1] / 2 - 0.145 for bit in range(4)]
@@ -454,6 +598,8 @@ def draw_cascodes(canvas, lanes):
             c.via1(out_x, DRAIN_BUS)
             c.box(MET1, out_x - 0.25, PIN_Y - 0.4, out_x + 0.25, PIN_Y + 0.3)
             c.pin(DRAIN_NET[unit], 1, out_x, PIN_Y)
+        if unit.startswith("S"):
+            place_clamp(c, gx, switch_tracks[1])
 
     # The two transfer units share one output.
     c.track(DRAIN_BUS, groups["X0"] + OUT_X, groups["X1"] + 2.0)
@@ -467,7 +613,7 @@ def draw_cascodes(canvas, lanes):
     u_vcas, u_vdd, l_vss = switch_tracks
     first_switch = groups["S0"] + SLICE_X0 - 0.6
     c.track(u_vcas, first_switch, last)
-    c.track(l_vss, -1.2, last)
+    c.track(l_vss, -1.2, groups[UNITS[-1]] + CLAMP_X + CLAMP_WIDTH)   # on to the last clamp
     c.via1(-1.2, l_vss)
     c.vertical(-1.2, 0.0, l_vss + 0.2, width=0.6)
     return groups[UNITS[0]] + OUT_X, u_vdd, first_switch

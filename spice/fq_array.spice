@@ -82,6 +82,20 @@ XP3 c3 t3 vcas vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=
 XN3 c3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 .ends fq_array_switch
 
+* OUTPUT CLAMP
+* Holds out near 0.44 V while its load is cut or its channel supply is late, so that the unit
+* stays saturated and its bottom gates keep their charge on vgf. Off, it reaches out only
+* through the gate of XMS and the source of XMN, whose gate then sits below out.
+.subckt fq_array_clamp out vgm vdd vss
+XMA pk vgm r vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; upper half of a stack that holds r near vgm/2 whatever the threshold
+XMB r r vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; lower half, XMS's size and beside it
+XMP pk pk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; mirror diode; short, so pk carries little gate and the mirror is biased within 5 us of power-up at slow
+XMU det pk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 m=4 ad=0.06 as=0.09 pd=0.58 ps=0.87 ; four fingers on one diffusion, so XMS trips 35 to 75 mV above r; the clamp draws 0.23 uA at fast
+XMS m out vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.8 ad=0.06 as=0.12 pd=0.29 ps=1.42 ; weak inversion at the trip point at every corner
+XMD det det m vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.06 pd=1.42 ps=0.29 ; shares XMS's drain strip and holds det a diode drop above vss while off, so det has less to climb
+XMN vdd det out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.29 as=0.29 pd=2.24 ps=2.24 ; shortest gate, so det carries little capacitance and swings little
+.ends fq_array_clamp
+
 .subckt fq_array vdd vss en settle iin icas out0 out1 out2 out3 out4 out5 out6 out7 tout xfer
 + tc0_0 tc0_1 tc0_2 tc0_3 tc1_0 tc1_1 tc1_2 tc1_3 tc2_0 tc2_1 tc2_2 tc2_3 tc3_0 tc3_1 tc3_2 tc3_3
 + tc4_0 tc4_1 tc4_2 tc4_3 tc5_0 tc5_1 tc5_2 tc5_3 tc6_0 tc6_1 tc6_2 tc6_3 tc7_0 tc7_1 tc7_2 tc7_3
@@ -116,6 +130,16 @@ XT4 vdd vss vcas tc4_0 tc4_1 tc4_2 tc4_3 g4_0 g4_1 g4_2 g4_3 fq_array_switch
 XT5 vdd vss vcas tc5_0 tc5_1 tc5_2 tc5_3 g5_0 g5_1 g5_2 g5_3 fq_array_switch
 XT6 vdd vss vcas tc6_0 tc6_1 tc6_2 tc6_3 g6_0 g6_1 g6_2 g6_3 fq_array_switch
 XT7 vdd vss vcas tc7_0 tc7_1 tc7_2 tc7_3 g7_0 g7_1 g7_2 g7_3 fq_array_switch
+
+* OUTPUT CLAMPS
+XK0 out0 vgm vdd vss fq_array_clamp
+XK1 out1 vgm vdd vss fq_array_clamp
+XK2 out2 vgm vdd vss fq_array_clamp
+XK3 out3 vgm vdd vss fq_array_clamp
+XK4 out4 vgm vdd vss fq_array_clamp
+XK5 out5 vgm vdd vss fq_array_clamp
+XK6 out6 vgm vdd vss fq_array_clamp
+XK7 out7 vgm vdd vss fq_array_clamp
 
 * DUMMIES
 XDL vss fq_array_dummy

@@ -162,6 +162,7 @@ and rebuilds; the row named must then fail.
 | `startup_pullup_on_en`: start-up pull-up gated by en instead of its complement, in the drawn core and its schematic | core (circuit and layout) | startup, and core_startup in `signoff/fq_core.toml` |
 | `settle_pin_on_en`: the array's settle pin wired to en at the top level, so the filter is never in circuit | top level (circuit) | model_noise: the model and .noise of the whole circuit 31.7% apart (the CI run above) |
 | `bypass_drain_on_vss`: the bypass switch's drain via dropped on the vss shield | array (layout) | array_noise, through its filter check |
+| `trim_gates_swapped`: the cascode-gate wires of channel 3's 1 uA and 2 uA fingers swapped | array (layout) | chtrim_dnl in `signoff/fq_array.toml` |
 | `round_polarity`: the rounding leg follows tmode instead of its complement | search (logic) | logic_bench |
 
 ## Layout
