@@ -149,11 +149,7 @@ foreach case 1 2 3 4 5 6 7 8 9
     set lag = 2
   end
   reset
-  if $case > 5
-    tran 50n $stop 0 100n
-  else
-    tran 20n $stop 0 50n
-  end
+  tran 50n $stop 0 100n
   wrdata settle_{$name}.data v(en) v(settle) v(tmode) i(vs0) i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7)
   let worst = 0
   let peak = 0

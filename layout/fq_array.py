@@ -65,7 +65,7 @@ CLAMP_Y = SWITCH_Y - 0.3     # puts the clamp's vss rail on the switch cells' vs
 VGM_DROP_X = CLAMP_X - 0.4   # vgm drop from TOP_ROUTE to the clamp
 
 CF_X = len(FLOORPLAN) * PITCH + 3.0
-CF_L, CF_W, CF_SD = 20.0, 17.5, 0.5
+CF_L, CF_W, CF_SD = 14.0, 17.5, 0.5
 CF_RAILS = (10.5, 50.9, 91.3)          # vss rail and tap below, between and above the row pairs
 CF_ROWS = ((12.1, "top"), (31.8, "bottom"), (52.5, "top"), (72.2, "bottom"))
 CF_LINES = (30.7, 71.1)              # vgf lines between the rows of a pair

@@ -151,23 +151,23 @@ XDR vss fq_array_dummy
 * because the kit's model is behavioural. Magic extracts a 0.35 um strip as the fixed-width
 * res_xhigh_po_0p35 and counts each bend as one strip pitch (0.83 um) of length. The device
 * makes no noise in ngspice, and the noise benches add R_f's thermal noise themselves.
-XRF vgm vgf vss sky130_fd_pr__res_xhigh_po_0p35 l=3499.92 ; Magic's l for the serpentine, 10,000 squares, 25.8 MOhm, corner 108 to 154 Hz with C_f
-XCF0 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; MOS capacitor, 350 um2, a sixteenth of 41 pF at the operating point; W = 17.5 keeps every point within reach of a substrate tie
-XCF1 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF2 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF3 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF4 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF5 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF6 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF7 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF8 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF9 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF10 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF11 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF12 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF13 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF14 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
-XCF15 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XRF vgm vgf vss sky130_fd_pr__res_xhigh_po_0p35 l=3499.92 ; Magic's l for the serpentine, 10,000 squares, 25.8 MOhm, corner 110 to 156 Hz with C_f and the unit gates
+XCF0 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; MOS capacitor, 245 um2, a sixteenth of 29 pF at the operating point, so that with the eleven units' gates the line carries about 47 pF and settles by 10 us at slow; W = 17.5 keeps every point within reach of a substrate tie
+XCF1 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF2 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF3 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF4 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF5 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF6 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF7 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF8 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF9 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF10 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF11 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF12 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF13 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF14 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
+XCF15 vss vgf vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=14 ad=8.75 as=8.75 pd=36 ps=36 ; as XCF0
 
 * BYPASS SWITCH
 * Low-threshold devices, because at ss, -30 C and 1.62 V a standard nfet_01v8 would be near
@@ -189,7 +189,7 @@ XLBN bypass bypassb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 
 * DISABLE PULL-DOWN
 * It acts on vgm only, and vgf follows through the closed bypass.
-XPD vgm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges 41 pF in well under 1 us, leaks 5 pA into vgm at 85 C
+XPD vgm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; discharges the line's 47 pF in well under 1 us, leaks 5 pA into vgm at 85 C
 
 * CASCODE BIAS
 * A replica of a base cascode at equal current density, with R_b in place of the bottom stack,
