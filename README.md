@@ -10,6 +10,15 @@ the master once in test mode: it pulls 20 uA out of a pad, a current comparator
 meets it with a copy of the test unit's current, and a successive-approximation
 search clocked by the tester sets the DAC code.
 
+Each sink also has a 4-bit trim word of its own, tc0[3:0] to tc7[3:0], from -20% to
++17.5% in 2.5% steps. Every unit of the array is a 16 uA base and trim fingers of 0.5,
+1, 2 and 4 uA inside its own footprint, so the common centroid holds at every setting,
+and the fingers switch at their cascode gates, so the supply current does not depend
+on the words. A switched clamp on each output holds it near 0.44 V when the channel's
+load is cut or its supply comes up late, so the other channels stay put. Two transfer
+units in the array will feed a PMOS-sourcing bank; until it is built they run into a
+diode in the top level.
+
 ```
                vbp, vbpc              im (20 uA)          vgm  R_f   vgf
   en -> fq_core ---------> fq_dac -----------> master --+--/\/\--+--> 8 sinks --> out[7:0]
