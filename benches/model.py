@@ -43,6 +43,7 @@ OPTION_SEED = re.compile(r"(?i)^(\.option\b.*\bseed=)(\d+)\b")
 ARRAY_PORTS = {"iin": "im_array", "icas": "icas_array", "tout": "tout", "xfer": "xblocks.xfer",
                **{f"out{k}": f"out{k}" for k in range(8)}}  # array pin: node of the decks
 UNIT_DRAINS = tuple(f"out{k}" for k in range(8)) + ("vgm",)
+GATE_LINES = ("vgf", "vgm")  # the bottom devices' gates
 LEG_NETS = {"base": "pb", **{f"bit{bit}": f"p{bit}" for bit in range(6)},
             "round": "pr"}  # leg: its units' drain, the cascode's source
 DAC_PATH = "xblocks.xdac"
@@ -98,18 +99,19 @@ def unit_legs(devices, drain):
     its own, and a finger's cascode gate is on vcas, on vss or on its switch.
 
     The array must be flat, as Magic extracts it. A transistor on drain whose other side
-    holds no bottom device (the bypass switch, a pull-down, a clamp) is no leg.
+    holds no device gated by a gate line (the bypass switch, a pull-down, a clamp's
+    output device from vdd) is no leg.
     """
     legs = []
     for name, (model, nodes) in sorted(devices.items()):
         if "nfet" not in model or drain not in (nodes[0], nodes[2]):
             continue
         inner = other_terminal(nodes, drain)
-        if inner in ("vss", drain):
+        if inner in ("vss", "vdd", drain):
             continue
         bottom = sorted(other for other, (kind, terminals) in devices.items()
                         if "nfet" in kind and other != name and inner in (terminals[0], terminals[2])
-                        and terminals[1] != "vss")
+                        and terminals[1] in GATE_LINES)
         if not bottom:
             continue
         reached = {other_terminal(devices[other][1], inner) for other in bottom} - {"vss"}

@@ -379,11 +379,12 @@ Per-channel trim array
   operating-point deck also printed the transfer units' drain by its inner name,
   which is a port of the array. The model bench gives 1.75% against the circuit at
   tt.
-- **KLU is no cure for long transients.** ``.options klu`` halved the model's
-  operating-point decks and cut chtrim's operating points by 13 s a run with the same
-  figures, but the settle deck took 8 min 46 s of CPU with it against 8 min 28 s
-  without, and the trim search 11% less. It stays out of every deck that runs .noise,
-  which KLU breaks.
+- **The gate line settled too late at slow.** The two transfer units and the larger
+  units put about 59 pF on vgf at tt against 47 pF before, and at slow every output
+  was still 0.133% off (0.118% on the schematic) when settle fell 10 us after enable,
+  against 0.1%. C_f's sixteen capacitors went from L = 20 to L = 14 um (41 to 29 pF),
+  which brings the line back to about 47 pF and the filter's corner back near 130 Hz
+  at tt. The same run then read 0.010% at slow.
 
 Output clamps
 -------------
@@ -430,3 +431,15 @@ Benches and CPU time
   line, including its path to the compiled search, so a copy of the project under a
   folder with capital letters lost its path and the search never ran. The project's
   path must be in lower case.
+- **The settle deck at slow took 14 minutes.** Its first five cases ran at a 50 ns
+  step. At 100 ns, as the exit-lag cases already ran, the run at slow took 11.8
+  minutes, every percentage moved by at most 0.003 points and every settling time by
+  under 0.03 us (release after enable 0.1332 against 0.1319% on the array of that
+  time).
+- **KLU helps the search, not the settle deck.** ``.options klu`` halved the model's
+  operating-point decks, took 13 s off each chtrim run and cut the compliance run at
+  slow from 6.4 to 3.8 minutes, with the same figures. The function deck at tt took
+  7.4 CPU-minutes with it against 12.7 without, and the trim search 2 min 46 s against
+  3 min 38 s. The settle deck gained nothing (13.8 against 14.2 minutes at slow), so
+  it keeps the default solver. Every deck that runs .noise keeps it too, because KLU
+  breaks .noise.

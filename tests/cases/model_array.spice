@@ -1,6 +1,7 @@
 * Two units and a cascode bias line, flat as Magic extracts the array. out0 has a base leg
 * and a trim finger whose cascode Magic wrote with source and drain swapped; vgm has a base leg
-* and a finger held off. A clamp's detector on out0 and the bypass switch on vgm are no legs.
+* and a finger held off. A clamp's detector and output devices on out0 and out1 and the bypass
+* switch on vgm are no legs.
 .subckt fq_array vdd vss en settle iin icas out0 out1 out2 out3 out4 out5 out6 out7 tout
 X1 out0 vcas xu0_x vss sky130_fd_pr__nfet_01v8 w=8 l=1
 X2 xu0_x vgf s0a vss sky130_fd_pr__nfet_01v8 w=15.5 l=6.5
@@ -26,5 +27,7 @@ X21 xum_f0 vgm sm0 vss sky130_fd_pr__nfet_01v8 w=0.945 l=13
 X22 sm0 vss vss sky130_fd_pr__res_high_po w=0.5 l=596.46
 X23 det vcas out0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
 X24 vgm bypass vgf vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15
+X25 vdd det out0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+X26 vdd det out1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 C1 out0 vss 1f
 .ends fq_array
