@@ -97,8 +97,8 @@ Running
 
 Every crossing is a make target of its own, so ``make -j 4 crossed`` runs four
 crossings at once. Each runs ``signoff sim corners/crossed.toml startup loop
-comparator_dc compliance function noise settle --corner CROSSING -j 2 --out
-build/crossed/CROSSING``. ``CROSSED_BENCHES`` on the make command line runs a subset. Each crossing has its own run, because signoff drops a
+comparator_dc compliance function noise settle crosstalk collapse --corner CROSSING
+-j 2 --out build/crossed/CROSSING``. ``CROSSED_BENCHES`` on the make command line runs a subset. Each crossing has its own run, because signoff drops a
 row's figures at every corner as soon as one of its runs fails. The target writes
 the commit and ``git status --short`` to ``build/crossed/tree.txt`` before the first
 run, keeps each crossing's output in ``build/crossed/CROSSING.log`` and its tables in
@@ -115,6 +115,27 @@ deviation) and worst of trim.error_pct and trim.untrimmed_pct to
 ``build/mismatch.summary``. It fails unless exactly 50 finite figures of each are
 there. A sample whose trimmed error misses 3% stays in the table and the summary
 and does not stop the target. signoff's own row line reports it.
+
+Crossed run with the trim array
+-------------------------------
+
+``make -j 3 crossed`` was started on 2026-12-21 on commit d9ddccc (``tree.txt``
+shows a clean tree), with every block simulated from its extraction and the
+redrawn array with its trim fingers and clamps. It ran at the lowest priority beside a
+CI run, and was stopped after 62 minutes, when one crossing (sf, 1.62 V, 85 C) had
+finished and three more were still running. The other thirteen crossings have no
+record of this array yet.
+
+At sf, 1.62 V, 85 C every row that was measured was met: noise 5.52 nA rms (6.05 at
+tc = 0111), compliance 0.263% (0.256 and 0.267% at tc = 1000 and 0111), settle_enable
+6.4 us, settle_ramp_1us 6.0 us, function 0.047% at 27 C and 0.556% at the crossing's
+own temperature, core loop gain 0.519, the settle-release rows at most 0.012%,
+settle_exit_lag 0.006%, crosstalk_settle 0.012%, collapse_cut 0.061%, clamp_leak
+0.0060%, and the comparator's threshold error +0.0095%. The startup row was not
+measured, because its runs passed the bench's 10-minute time-out on the shared
+machine. crosstalk_bare read 1.40% and collapse_short 2.69% (reported).
+
+The records below are of the earlier array.
 
 Results
 -------

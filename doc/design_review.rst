@@ -545,7 +545,9 @@ is later work, so R32 stays open.
        idd and noise measure every trim word after one search, compliance sweeps
        the eight outputs together, and KLU solves every deck that runs no .noise.
        The 3-sigma finger record is a make target.
-     - The README's per-bench CPU times from the final CI run.
+     - Not met. The README's per-bench times: the CI run of de6bb41 took 52.8 minutes
+       and 253 CPU-minutes (its fraquil spec stage 27.4 minutes), against 30 and
+       150. The trim bench alone is 71 minutes of it.
    * - R34
      - medium
      - Subtracting segments circulate their current through the supply: 157.5 uA

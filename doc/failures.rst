@@ -436,6 +436,14 @@ Benches and CPU time
   minutes, every percentage moved by at most 0.003 points and every settling time by
   under 0.03 us (release after enable 0.1332 against 0.1319% on the array of that
   time).
+- **The model bench failed in CI once the clamps were drawn.** Its map of the array
+  took any transistor from an output to a node with other transistors on it for a
+  leg, and the clamp's output device, from vdd to out, made vdd look like a cascode's
+  source with the other clamps' output devices under it. The run stopped with "no
+  source resistor", so model_noise was not measured and the settle_pin_on_en fault
+  could catch nothing. A leg's bottom devices must now have their gates on vgf or
+  vgm, and a flat test case holds two clamp output devices. The model then read
+  1.99% from the circuit at tt.
 - **KLU helps the search, not the settle deck.** ``.options klu`` halved the model's
   operating-point decks, took 13 s off each chtrim run and cut the compliance run at
   slow from 6.4 to 3.8 minutes, with the same figures. The function deck at tt took
