@@ -444,6 +444,13 @@ Benches and CPU time
   could catch nothing. A leg's bottom devices must now have their gates on vgf or
   vgm, and a flat test case holds two clamp output devices. The model then read
   1.99% from the circuit at tt.
+- **The startup bench timed out in CI.** The core's 10 ms supply ramp simulates the
+  whole array as the DAC's load, and with the trim fingers and clamps a run takes
+  about 8 minutes of CPU. With a crossed run sharing the machine all three runs passed
+  the bench's 10-minute time-out, so the startup row was not measured and fraquil
+  ended in SIGNOFF FAIL. The time-out is now 30 minutes. ``signoff sim`` of the
+  startup bench at tt, slow and fast then met the row (1.88, 4.02 and 3.51 us) in
+  7 min 40 s.
 - **KLU helps the search, not the settle deck.** ``.options klu`` halved the model's
   operating-point decks, took 13 s off each chtrim run and cut the compliance run at
   slow from 6.4 to 3.8 minutes, with the same figures. The function deck at tt took

@@ -115,8 +115,9 @@ SIGNOFF PASS, and `signoff/fraquil.toml` passes 33 of its 34 spec items, but all
 three startup runs stopped at the bench's 10-minute time-out, so fraquil ends in
 SIGNOFF FAIL. The 10 ms ramp simulates the whole array as the DAC's load and took
 about 8 minutes a run in the run before, and a crossed run at the lowest priority
-shared the machine this time. The time-out is now 30 minutes (commit after d9ddccc),
-and a full CI run on that commit has not been made. The run of de6bb41 before it
+shared the machine this time. The time-out is now 30 minutes (commit 1006ce1), and
+`signoff sim` of the startup bench then met the row at all three corners (1.88, 4.02
+and 3.51 us), but a full CI run on that commit has not been made. The run of de6bb41 before it
 failed on the model bench (fixed in d9ddccc, see doc/failures.rst), took 52.8
 minutes and 253 CPU-minutes, and its fraquil spec stage alone took 27.4 minutes of
 wall time. CI is therefore well over its aims of 30 minutes on 8 cores and 150
