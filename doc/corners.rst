@@ -123,8 +123,11 @@ Crossed run with the trim array
 shows a clean tree), with every block simulated from its extraction and the
 redrawn array with its trim fingers and clamps. It ran at the lowest priority beside a
 CI run, and was stopped after 62 minutes, when one crossing (sf, 1.62 V, 85 C) had
-finished and three more were still running. The other thirteen crossings have no
-record of this array yet.
+finished and three more were still running. Four more crossings (sf at 1.62 V and
+-30 C, sf at 1.98 V at both temperatures, fs at 1.62 V and -30 C) were then run again
+on commit 3b27451 with the startup time-out at 30 minutes, and stopped after 20
+minutes, before any of them had finished. The other thirteen crossings have no record
+of this array yet.
 
 At sf, 1.62 V, 85 C every row that was measured was met: noise 5.52 nA rms (6.05 at
 tc = 0111), compliance 0.263% (0.256 and 0.267% at tc = 1000 and 0111), settle_enable
