@@ -236,7 +236,11 @@ The project needs these tools, which the `chip` machine provides:
   signed off. SIGNOFF OPEN means that everything failing is listed in
   `signoff/pending`.
 - ngspice 45 with XSPICE's d_cosim and the Icarus Verilog shim (`ivlng`), and
-  Icarus Verilog 13.
+  Icarus Verilog 13. The search's d_cosim view must be compiled as `make logic`
+  compiles it (`iverilog -g2012 -s fq_trim_sar_cosim`), at the RTL's own 100 ns
+  precision. Compiled under a module of finer precision, a tclk edge that ngspice
+  samples inside the input bridge's band of 0.45 to 0.55 vdd reaches the search as
+  two rising edges, and the search ends on a wrong code.
 - The SKY130 kit in `$PDK_ROOT` (`sky130A`, with `sky130_fd_sc_hd`).
 - Magic, Netgen and KLayout, which signoff runs for each drawn block's DRC, LVS and
   extraction. KLayout also draws the layout pictures.
