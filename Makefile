@@ -89,7 +89,7 @@ layout-png: layout
 	done
 
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib gdstk
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
