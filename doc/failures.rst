@@ -458,3 +458,8 @@ Benches and CPU time
   3 min 38 s. The settle deck gained nothing (13.8 against 14.2 minutes at slow), so
   it keeps the default solver. Every deck that runs .noise keeps it too, because KLU
   breaks .noise.
+- **The unit tests could not import gdstk on a fresh machine.** The array's floorplan
+  test imports the array's layout script, which imports gdstk, but only the GDS rule
+  installed gdstk, and the unit tests run before it. ``.ci/run`` on a fresh clone
+  stopped at pytest's collection with "No module named gdstk". ``make deps`` now
+  installs gdstk with pytest and matplotlib.
